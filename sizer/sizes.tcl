@@ -5,12 +5,37 @@
 package provide elkpixsize::sizes 0.1
 
 namespace eval ::sizes {
-    variable columns {instance model w_um l_um fingers finger_w_um count}
-    variable kits    {
+    variable columns    {instance model w_um l_um fingers finger_w_um count}
+    variable kits       {
         ihp-sg13g2 {sg13_lv_nmos sg13_lv_pmos cap_cmim rppd}
     }
-    variable table   {}
-    variable cellname {}
+    variable resolution 0.0001
+    variable table      {}
+    variable cellname   {}
+}
+
+# ----------------------------------------------------------------------------
+# Field checks
+# ----------------------------------------------------------------------------
+
+# Numbers are converted with scan, never handed to expr as written, because
+# Tcl reads a whole number with a leading zero as octal (010 is 8).
+proc ::sizes::decimal {value} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        return {}
+    }
+    return [scan $value %g]
+}
+
+proc ::sizes::whole {value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        return {}
+    }
+    return [scan $value %d]
+}
+
+proc ::sizes::word {value} {
+    return [regexp {^[A-Za-z0-9_]+$} $value]
 }
 
 # ----------------------------------------------------------------------------
@@ -20,37 +45,104 @@ namespace eval ::sizes {
 proc ::sizes::cell {name} {
     variable table
     variable cellname
+    if {![word $name]} {
+        error "sizes: cell name '$name' is not a word"
+    }
     set cellname $name
     set table {}
 }
 
 proc ::sizes::add {instance model w l fingers count} {
     variable table
+    variable resolution
+    if {![word $instance]} {
+        error "sizes: instance name '$instance' is not a word of letters, digits and underscores"
+    }
     if {[dict exists $table $instance]} {
         error "sizes: instance $instance is sized twice"
     }
-    foreach {what value} [list W $w L $l fingers $fingers count $count] {
-        if {![string is double -strict $value] || $value <= 0} {
+    if {![word $model]} {
+        error "sizes: instance $instance has no valid model ($model)"
+    }
+    foreach {what value} [list W $w L $l] {
+        set number [decimal $value]
+        if {$number eq {} || $number <= 0} {
             error "sizes: instance $instance has no valid $what ($value)"
         }
+        if {$number < $resolution} {
+            error "sizes: instance $instance has $what $value um, finer than the table's $resolution um"
+        }
+        set size($what) $number
     }
-    if {![string is integer -strict $fingers] || ![string is integer -strict $count]} {
-        error "sizes: instance $instance needs whole fingers and count"
+    foreach {what value} [list fingers $fingers count $count] {
+        set number [whole $value]
+        if {$number eq {} || $number < 1} {
+            error "sizes: instance $instance needs a whole number of $what, not $value"
+        }
+        set size($what) $number
     }
-    dict set table $instance [dict create model $model w_um $w l_um $l \
-        fingers $fingers finger_w_um [expr {double($w) / $fingers}] count $count]
+    set fingerw [expr {$size(W) / $size(fingers)}]
+    if {$fingerw < $resolution} {
+        error "sizes: instance $instance has a finger width of $fingerw um, finer than the table's $resolution um"
+    }
+    dict set table $instance [dict create model $model w_um $size(W) l_um $size(L) \
+        fingers $size(fingers) finger_w_um $fingerw count $size(count)]
 }
 
-proc ::sizes::mos {instance model w l fingers {count 1}} {
+proc ::sizes::mos {instance args} {
+    if {[llength $args] ni {4 5}} {
+        error "sizes: instance $instance has no size (mos NAME MODEL W L FINGERS ?COUNT?)"
+    }
+    lassign $args model w l fingers count
+    if {$count eq {}} {
+        set count 1
+    }
     add $instance $model $w $l $fingers $count
 }
 
-proc ::sizes::cap {instance model w l {count 1}} {
+proc ::sizes::cap {instance args} {
+    if {[llength $args] ni {3 4}} {
+        error "sizes: instance $instance has no size (cap NAME MODEL W L ?COUNT?)"
+    }
+    lassign $args model w l count
+    if {$count eq {}} {
+        set count 1
+    }
     add $instance $model $w $l 1 $count
 }
 
-proc ::sizes::res {instance model w l {count 1}} {
+proc ::sizes::res {instance args} {
+    if {[llength $args] ni {3 4}} {
+        error "sizes: instance $instance has no size (res NAME MODEL W L ?COUNT?)"
+    }
+    lassign $args model w l count
+    if {$count eq {}} {
+        set count 1
+    }
     add $instance $model $w $l 1 $count
+}
+
+# The design file runs inside this namespace, so its commands are the ones
+# above. An error names the file and the line that raised it.
+proc ::sizes::load_design {path} {
+    variable table
+    variable cellname
+    set table    {}
+    set cellname {}
+    if {![file readable $path]} {
+        error "sizes: cannot read design file $path"
+    }
+    if {[catch {namespace eval ::sizes [list source $path]} message options]} {
+        set trace [dict get $options -errorinfo]
+        if {[regexp {\(file "[^"]*" line ([0-9]+)\)} $trace -> line]} {
+            error "$path line $line: $message"
+        }
+        error "$path: $message"
+    }
+    if {[dict size $table] == 0} {
+        error "sizes: $path sizes no instance"
+    }
+    return $table
 }
 
 # ----------------------------------------------------------------------------
@@ -66,6 +158,9 @@ proc ::sizes::format_number {value} {
 proc ::sizes::write {path} {
     variable table
     variable columns
+    if {[dict size $table] == 0} {
+        error "sizes: no instance is sized, so $path is not written"
+    }
     set lines [list [join $columns ,]]
     dict for {instance row} $table {
         set fields [list $instance [dict get $row model]]
@@ -95,6 +190,9 @@ proc ::sizes::read {path} {
     if {[string trim [lindex $lines 0]] ne [join $columns ,]} {
         error "sizes: $path has no header [join $columns ,]"
     }
+    if {[llength $lines] < 2} {
+        error "sizes: $path holds no instance"
+    }
     set result {}
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -103,22 +201,36 @@ proc ::sizes::read {path} {
         if {[llength $fields] != [llength $columns]} {
             error "sizes: $path line $number has [llength $fields] fields, not [llength $columns]"
         }
-        lassign $fields instance model w l fingers fingerw count
-        foreach {what value} [list w_um $w l_um $l finger_w_um $fingerw] {
-            if {![string is double -strict $value] || $value <= 0} {
+        lassign $fields instance model
+        if {![word $instance]} {
+            error "sizes: $path line $number has a bad instance name: '$instance'"
+        }
+        if {[dict exists $result $instance]} {
+            error "sizes: $path line $number sizes $instance again"
+        }
+        if {![word $model]} {
+            error "sizes: $path line $number ($instance) has a bad model: '$model'"
+        }
+        foreach what {w_um l_um finger_w_um} index {2 3 5} {
+            set value [lindex $fields $index]
+            set size($what) [decimal $value]
+            if {$size($what) eq {} || $size($what) <= 0} {
                 error "sizes: $path line $number ($instance) has a bad $what: $value"
             }
         }
-        foreach {what value} [list fingers $fingers count $count] {
-            if {![string is integer -strict $value] || $value < 1} {
+        foreach what {fingers count} index {4 6} {
+            set value [lindex $fields $index]
+            set size($what) [whole $value]
+            if {$size($what) eq {} || $size($what) < 1} {
                 error "sizes: $path line $number ($instance) has a bad $what: $value"
             }
         }
-        if {abs($w / $fingers - $fingerw) > 1e-3} {
-            error "sizes: $path line $number ($instance) finger width $fingerw is not W over fingers"
+        if {abs($size(w_um) / $size(fingers) - $size(finger_w_um)) > 1e-3} {
+            error "sizes: $path line $number ($instance) finger width $size(finger_w_um) is not W over fingers"
         }
-        dict set result $instance [dict create model $model w_um $w l_um $l \
-            fingers $fingers finger_w_um $fingerw count $count]
+        dict set result $instance [dict create model $model w_um $size(w_um) \
+            l_um $size(l_um) fingers $size(fingers) finger_w_um $size(finger_w_um) \
+            count $size(count)]
     }
     return $result
 }
@@ -154,15 +266,25 @@ proc ::sizes::fill {template table kit} {
     set number 0
     foreach line [split $template \n] {
         incr number
-        if {![regexp {^(\S+)(.*)\{\{(\w+)\}\}(.*)$} $line -> name before instance after]} {
+        if {[regexp {^\s*\*} $line]} {
+            lappend output $line
+            continue
+        }
+        if {![regexp {^([A-Za-z]\S*)(.*)\{\{(\w+)\}\}(.*)$} $line -> name before instance after]} {
             if {[string match *\{\{* $line]} {
                 error "sizes: template line $number has a placeholder that does not parse: $line"
             }
             lappend output $line
             continue
         }
+        if {[string match *\{\{* $before] || [string match *\{\{* $after]} {
+            error "sizes: template line $number holds more than one placeholder: $line"
+        }
         if {![dict exists $table $instance]} {
             error "sizes: instance $instance has no size (template line $number)"
+        }
+        if {$instance in $used} {
+            error "sizes: instance $instance is placed twice in the template (line $number)"
         }
         set row [dict get $table $instance]
         set model [dict get $row model]

@@ -11,7 +11,7 @@ if {$argc != 2} {
 lassign $argv design output
 
 if {[catch {
-    namespace eval ::sizes [list source $design]
+    ::sizes::load_design $design
     ::sizes::write $output
 } message]} {
     puts stderr $message

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile    Size tables, netlists, layouts and sign-off
+# ----------------------------------------------------------------------------
+
+CELLS    := csa
+KIT      := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+
+SIZES    := $(CELLS:%=build/sizes/%.csv)
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+SIZER    := sizer/sizes.tcl
+
+.PHONY: all sizes netlists layouts signoff test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+.SUFFIXES:
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+all: signoff
+
+sizes: $(SIZES)
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+signoff: $(SIZES) $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/pixel.toml
+
+test: $(NETLISTS)
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Products
+# ----------------------------------------------------------------------------
+
+build/sizes/%.csv: design/%.tcl $(SIZER) sizer/write_sizes.tcl
+	tclsh sizer/write_sizes.tcl $< $@
+
+build/netlists/%.spice: netlists/%.spice build/sizes/%.csv $(SIZER) sizer/fill_netlist.tcl
+	tclsh sizer/fill_netlist.tcl $(KIT) netlists/$*.spice build/sizes/$*.csv $@
+
+# A script that ends without writing its output still exits 0, so the old
+# layout is removed first and a missing or empty one fails here.
+build/gds/%.gds: layout/%.py build/sizes/%.csv
+	@mkdir -p $(@D)
+	rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd sizes=build/sizes/$*.csv -rd output=$@
+	@test -s $@ || { echo "make: layout/$*.py wrote no $@" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+# Without these rules a missing source shows only as "no rule to make" the
+# product, so each one names the file that is missing.
+design/%.tcl:
+	@echo "make: design file $@ is missing" >&2; exit 1
+
+netlists/%.spice:
+	@echo "make: netlist template $@ is missing" >&2; exit 1
+
+layout/%.py:
+	@echo "make: layout script $@ is missing" >&2; exit 1

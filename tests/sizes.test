@@ -1,0 +1,329 @@
+# ----------------------------------------------------------------------------
+# sizes.test    Design files, size tables and template filling
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root sizer sizes.tcl]
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    elkpixsize-sizes-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc fill_case {template sizes {kit ihp-sg13g2}} {
+    return [::sizes::fill [contents [case $template]] [::sizes::read [case $sizes]] $kit]
+}
+
+proc instance_lines {netlist prefix} {
+    set found {}
+    foreach line [split $netlist \n] {
+        if {[string match "${prefix}*" $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+# Runs a sizer script and returns its exit status and what it printed.
+proc script {name args} {
+    set command [list [info nameofexecutable] [file join $::root sizer $name] {*}$args]
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list crashed $output]
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+# ----------------------------------------------------------------------------
+# Design files
+# ----------------------------------------------------------------------------
+
+test sizes-1.1 {a design file that sizes each instance once loads} -body {
+    dict keys [::sizes::load_design [case design_sizes.tcl]]
+} -result {M1 M2 MP CF RB}
+
+test sizes-1.2 {an instance sized twice fails naming it and its line} -body {
+    ::sizes::load_design [case design_twice.tcl]
+} -returnCodes error -match glob -result {*design_twice.tcl line 9: sizes: instance M1 is sized twice}
+
+test sizes-1.3 {a device with a model and no size fails naming it} -body {
+    ::sizes::load_design [case design_no_size.tcl]
+} -returnCodes error -match glob -result {*instance MX has no size*}
+
+test sizes-1.4 {a device with a width and no length fails naming it} -body {
+    ::sizes::load_design [case design_no_length.tcl]
+} -returnCodes error -match glob -result {*instance MX has no size*}
+
+test sizes-1.5 {a width of zero fails naming the instance} -body {
+    ::sizes::load_design [case design_zero_width.tcl]
+} -returnCodes error -match glob -result {*instance M1 has no valid W (0)}
+
+test sizes-1.6 {the least width the table holds passes} -body {
+    dict get [::sizes::load_design [case design_least_width.tcl]] M1 w_um
+} -result 0.0001
+
+test sizes-1.7 {a width finer than the table holds fails} -body {
+    ::sizes::load_design [case design_fine_width.tcl]
+} -returnCodes error -match glob -result {*instance M1 has W 0.00009 um, finer than*}
+
+test sizes-1.8 {a design file that sizes nothing fails} -body {
+    ::sizes::load_design [case design_empty.tcl]
+} -returnCodes error -match glob -result {*design_empty.tcl sizes no instance}
+
+test sizes-1.9 {a missing design file fails naming it} -body {
+    ::sizes::load_design [case design_absent.tcl]
+} -returnCodes error -match glob -result {*cannot read design file *design_absent.tcl}
+
+test sizes-1.10 {a count and fingers are carried into the table} -body {
+    set row [dict get [::sizes::load_design [case design_sizes.tcl]] MP]
+    list [dict get $row fingers] [dict get $row count]
+} -result {3 3}
+
+# ----------------------------------------------------------------------------
+# Size table reader
+# ----------------------------------------------------------------------------
+
+test sizes-2.1 {a well-formed table reads} -body {
+    set table [::sizes::read [case table_good.csv]]
+    list [dict keys $table] [dict get $table M2 fingers] [dict get $table M2 finger_w_um]
+} -result {{M1 M2} 2 2.0}
+
+test sizes-2.2 {a table with no header fails} -body {
+    ::sizes::read [case table_no_header.csv]
+} -returnCodes error -match glob -result {*table_no_header.csv has no header*}
+
+test sizes-2.3 {a header with one column misnamed fails} -body {
+    ::sizes::read [case table_bad_header.csv]
+} -returnCodes error -match glob -result {*table_bad_header.csv has no header*}
+
+test sizes-2.4 {a header with no row fails} -body {
+    ::sizes::read [case table_empty.csv]
+} -returnCodes error -match glob -result {*table_empty.csv holds no instance}
+
+test sizes-2.5 {a short row fails naming its line} -body {
+    ::sizes::read [case table_short_row.csv]
+} -returnCodes error -match glob -result {*table_short_row.csv line 3 has 6 fields, not 7}
+
+test sizes-2.6 {a long row fails naming its line} -body {
+    ::sizes::read [case table_long_row.csv]
+} -returnCodes error -match glob -result {*table_long_row.csv line 3 has 8 fields, not 7}
+
+test sizes-2.7 {a width that is not a number fails naming the field} -body {
+    ::sizes::read [case table_not_number.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: 4u}
+
+test sizes-2.8 {a width of zero fails} -body {
+    ::sizes::read [case table_zero_width.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: 0}
+
+test sizes-2.9 {the least positive width of the table passes} -body {
+    dict get [::sizes::read [case table_least_width.csv]] M2 w_um
+} -result 0.0001
+
+test sizes-2.10 {a negative width fails} -body {
+    ::sizes::read [case table_negative_width.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: -4}
+
+test sizes-2.11 {a length of zero fails} -body {
+    ::sizes::read [case table_zero_length.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad l_um: 0}
+
+test sizes-2.12 {a part finger fails} -body {
+    ::sizes::read [case table_part_finger.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad fingers: 2.5}
+
+test sizes-2.13 {zero fingers fail} -body {
+    ::sizes::read [case table_zero_fingers.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad fingers: 0}
+
+test sizes-2.14 {a finger width 1.1 nm off W over fingers fails} -body {
+    ::sizes::read [case table_finger_off.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) finger width 2.0011 is not W over fingers}
+
+test sizes-2.15 {a finger width 0.9 nm off W over fingers passes} -body {
+    dict get [::sizes::read [case table_finger_near.csv]] M2 finger_w_um
+} -result 2.0009
+
+test sizes-2.16 {a count of zero fails} -body {
+    ::sizes::read [case table_zero_count.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad count: 0}
+
+test sizes-2.17 {an instance on two rows fails naming it} -body {
+    ::sizes::read [case table_repeated.csv]
+} -returnCodes error -match glob -result {*line 4 sizes M1 again}
+
+test sizes-2.18 {numbers with a leading zero read as decimal} -body {
+    set row [dict get [::sizes::read [case table_leading_zero.csv]] M1]
+    list [dict get $row w_um] [dict get $row fingers] [dict get $row count]
+} -result {10.0 2 3}
+
+test sizes-2.19 {a missing table fails naming it} -body {
+    ::sizes::read [case table_absent.csv]
+} -returnCodes error -match glob -result {*cannot read size table *table_absent.csv}
+
+# ----------------------------------------------------------------------------
+# Kit and template
+# ----------------------------------------------------------------------------
+
+test sizes-3.1 {a sized template takes each kit card} -body {
+    instance_lines [fill_case template_pair.spice table_good.csv] XM
+} -result [list \
+    "XM1   MID     IN       VSS    VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM2   OUT     IN       MID    VSS    sg13_lv_nmos w=4u l=0.35u ng=2"]
+
+test sizes-3.2 {a template device with no size fails naming it} -body {
+    fill_case template_pair.spice table_m1.csv
+} -returnCodes error -match glob -result {*instance M2 has no size (template line 7)}
+
+test sizes-3.3 {a sized instance missing from the template fails naming it} -body {
+    fill_case template_single.spice table_good.csv
+} -returnCodes error -match glob -result {*instance M2 is sized but not in the template}
+
+test sizes-3.4 {a template that places every sized instance passes} -body {
+    llength [instance_lines [fill_case template_single.spice table_m1.csv] XM]
+} -result 1
+
+test sizes-3.5 {an unknown kit fails naming it} -body {
+    fill_case template_pair.spice table_good.csv nokit
+} -returnCodes error -match glob -result {*unknown kit nokit*}
+
+test sizes-3.6 {a model the kit does not have fails naming it} -body {
+    fill_case template_pair.spice table_hv_model.csv
+} -returnCodes error -match glob -result {*instance M2 uses sg13_hv_nmos, which kit ihp-sg13g2 does not have}
+
+test sizes-3.7 {count 3 writes three instance lines and no m=} -body {
+    set netlist [fill_case template_pair.spice table_count_three.csv]
+    set names {}
+    foreach line [instance_lines $netlist XM1] {
+        lappend names [lindex $line 0]
+    }
+    list $names [regexp -nocase {(^|\s)m\s*=} $netlist]
+} -result {{XM1_1 XM1_2 XM1_3} 0}
+
+test sizes-3.8 {count 1 writes one instance line under its own name} -body {
+    set names {}
+    foreach line [instance_lines [fill_case template_pair.spice table_good.csv] XM1] {
+        lappend names [lindex $line 0]
+    }
+    set names
+} -result XM1
+
+test sizes-3.9 {an instance placed twice in the template fails} -body {
+    fill_case template_repeated.spice table_good.csv
+} -returnCodes error -match glob -result {*instance M1 is placed twice in the template (line 8)}
+
+test sizes-3.10 {two placeholders on one line fail} -body {
+    fill_case template_crowded.spice table_good.csv
+} -returnCodes error -match glob -result {*template line 6 holds more than one placeholder*}
+
+test sizes-3.11 {lines without a placeholder are kept as written} -body {
+    set template [split [contents [case template_pair.spice]] \n]
+    set netlist  [split [fill_case template_pair.spice table_good.csv] \n]
+    set changed {}
+    foreach before $template after $netlist {
+        if {![string match *\{\{* $before] && $before ne $after} {
+            lappend changed $before
+        }
+    }
+    list [expr {[llength $netlist] - [llength $template]}] $changed
+} -result {0 {}}
+
+# ----------------------------------------------------------------------------
+# Round trip
+# ----------------------------------------------------------------------------
+
+# The table keeps four decimals, so a value comes back within half of the
+# last digit and a value with four decimals comes back as written.
+test sizes-4.1 {write then read keeps every number} -body {
+    set sized [::sizes::load_design [case design_sizes.tcl]]
+    ::sizes::write [file join $scratch sample.csv]
+    set back [::sizes::read [file join $scratch sample.csv]]
+    set drift {}
+    dict for {instance row} $sized {
+        foreach key {w_um l_um finger_w_um} {
+            set error [expr {abs([dict get $back $instance $key] - [dict get $row $key])}]
+            if {$error > 5e-5} {
+                lappend drift "$instance $key $error"
+            }
+        }
+        foreach key {model fingers count} {
+            if {[dict get $back $instance $key] ne [dict get $row $key]} {
+                lappend drift "$instance $key"
+            }
+        }
+    }
+    list [dict keys $back] $drift
+} -result {{M1 M2 MP CF RB} {}}
+
+test sizes-4.2 {a value with four decimals comes back exactly} -body {
+    ::sizes::load_design [case design_sizes.tcl]
+    ::sizes::write [file join $scratch sample.csv]
+    set back [::sizes::read [file join $scratch sample.csv]]
+    list [dict get $back MP l_um] [dict get $back MP finger_w_um]
+} -result {0.1234 0.3333}
+
+test sizes-4.3 {an empty table is not written} -body {
+    namespace eval ::sizes {set table {}}
+    ::sizes::write [file join $scratch empty.csv]
+} -returnCodes error -match glob -result {*no instance is sized*}
+
+# ----------------------------------------------------------------------------
+# Scripts
+# ----------------------------------------------------------------------------
+
+test sizes-5.1 {write_sizes.tcl fails on an instance sized twice and writes nothing} -body {
+    set output [file join $scratch twice.csv]
+    lassign [script write_sizes.tcl [case design_twice.tcl] $output] status message
+    list $status [string match {*instance M1 is sized twice*} $message] [file exists $output]
+} -result {1 1 0}
+
+test sizes-5.2 {write_sizes.tcl writes a table that reads} -body {
+    set output [file join $scratch written.csv]
+    lassign [script write_sizes.tcl [case design_sizes.tcl] $output] status message
+    list $status $message [dict keys [::sizes::read $output]]
+} -result {0 {} {M1 M2 MP CF RB}}
+
+test sizes-5.3 {fill_netlist.tcl fails on kit nokit and writes nothing} -body {
+    set output [file join $scratch nokit.spice]
+    lassign [script fill_netlist.tcl nokit [case template_pair.spice] \
+        [case table_good.csv] $output] status message
+    list $status [string match {*unknown kit nokit*} $message] [file exists $output]
+} -result {1 1 0}
+
+test sizes-5.4 {fill_netlist.tcl fills a template for kit ihp-sg13g2} -body {
+    set output [file join $scratch pair.spice]
+    lassign [script fill_netlist.tcl ihp-sg13g2 [case template_pair.spice] \
+        [case table_good.csv] $output] status message
+    list $status $message [llength [instance_lines [contents $output] XM]]
+} -result {0 {} 2}
+
+test sizes-5.5 {a script called with too few arguments fails} -body {
+    lindex [script fill_netlist.tcl ihp-sg13g2] 0
+} -result 2
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,107 @@
+# elkpixsize
+
+## 1 Overview
+
+elkpixsize sizes transistors by the gm/ID method, in Tcl, and proves the method on a Time-over-Threshold (ToT) pixel channel with in-pixel threshold trim. The process is IHP SG13G2 at 1.2 V, with the devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The sign-off command `signoff` judges every layout and every specification row after extraction. The charge-sensitive amplifier (CSA) is the first cell through sign-off.
+
+## 2 Channel
+
+The channel holds the blocks below.
+
+| Block | Circuit |
+| --- | --- |
+| CSA | NMOS self-cascode gain stage with a PMOS current-source load, feedback capacitor Cf and discharge transistor MF |
+| Bandwidth limit | C_BW, switched onto the CSA output by a CMOS switch on pin BWLIM |
+| Leakage loop | Low-power OTA driving a PMOS into the CSA input, through a long-NMOS low pass |
+| Pre-comparator | PMOS-input differential pair, CSA output against VTH, with diode-connected NMOS loads |
+| Trim DAC | 5-bit binary-weighted NMOS current cells steered into the pre-comparator loads, zero at code 15 |
+| Comparator | NMOS differential pair with a PMOS mirror load |
+| Output inverter | CMOS inverter on its own supply VDDD |
+| Column bias | Periphery cell giving VF through a replica of the CSA core, and the bias voltages of the other blocks |
+
+## 3 Design flow
+
+Each cell is built in one direction, from its sizes to its sign-off.
+
+    design/CELL.tcl                              ->  build/sizes/CELL.csv
+    netlists/CELL.spice + build/sizes/CELL.csv   ->  build/netlists/CELL.spice
+    layout/CELL.py + build/sizes/CELL.csv        ->  build/gds/CELL.gds
+    build/netlists + build/gds + benches         ->  signoff run signoff/pixel.toml
+
+The size table is the one source of device sizes for both the netlist and the layout, so LVS sees no drift between them. Its columns are listed below.
+
+| Column | Meaning |
+| --- | --- |
+| instance | Name of the placeholder `{{NAME}}` in the netlist template |
+| model | Kit device, one of sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd |
+| w_um, l_um | Total width and length in um |
+| fingers | Number of fingers |
+| finger_w_um | Finger width, equal to W over fingers |
+| count | Number of repeated devices |
+
+A device with a count above one is written as that many instance lines, NAME_1 to NAME_n, and never with m=.
+
+## 4 Repository
+
+The folders below hold the sources. Every product goes to build/, which is never committed.
+
+| Folder | Contents |
+| --- | --- |
+| sizer/ | Tcl sizer with the design-file commands, the size tables and the netlist template filler |
+| design/ | Hand sizing of each cell as Tcl design files |
+| netlists/ | SPICE templates of each cell |
+| layout/ | KLayout Python scripts, one for each cell, reading the size tables |
+| benches/ | ngspice decks named after the sign-off benches, and design-aid decks |
+| signoff/ | pixel.toml, the locked copy pixel.limits.toml, and pending |
+| tests/ | tcltest suites, their runner, own inputs in tests/cases and the listed misses |
+| .ci/ | The CI script |
+
+## 5 Set-up
+
+### 5.1 Tools
+
+The project needs the tools below on PATH.
+
+| Tool | Used for |
+| --- | --- |
+| Tcl 8.6 with tcllib | Sizer, tests |
+| ngspice | Benches |
+| KLayout | Layout scripts, DRC |
+| Magic, Netgen | Extraction, LVS |
+| signoff | Sign-off |
+| make, patch, git | Build, sign-off fault patches, CI |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT falls back to /opt/pdk. On Debian, `.ci/run` installs the packages tcl, tcllib, make, patch, rsync, git and libsqlite3-tcl, and checks that the other tools are on PATH.
+
+### 5.2 Commands
+
+Two commands do the whole job on a fresh checkout.
+
+| Command | Result |
+| --- | --- |
+| `make` | Builds every size table, netlist and layout into build/ and runs `signoff run signoff/pixel.toml`, failing when sign-off fails |
+| `make test` | Builds the netlists and runs every tcltest file through tests/run.tcl |
+
+The other targets build one stage each.
+
+| Target | Products |
+| --- | --- |
+| `make sizes` | build/sizes/CELL.csv |
+| `make netlists` | build/netlists/CELL.spice |
+| `make layouts` | build/gds/CELL.gds |
+| `make signoff` | build/signoff/pixel/ |
+| `make clean` | Removes build/ |
+
+A new cell is added to CELLS in the Makefile, with its design file, netlist template and layout script under the same name.
+
+## 6 Tests
+
+tests/run.tcl runs every tests/*.test file, prints the result of each file and closes with the line `N passed, N failed`. It fails when a test fails, is skipped or a file ends without its summary. A test that is known to fail stays in the suite and is listed in tests/misses with its reason. A listed miss does not fail the run, and a listed miss that passes again must be removed from the list.
+
+## 7 Sign-off
+
+The last line of `signoff run signoff/pixel.toml` gives the verdict. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, one row for each item with its reason, and is still run and printed. The report is build/signoff/pixel/report.json.
+
+## 8 Status
+
+The CSA is the only drawn cell.
