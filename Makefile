@@ -5,6 +5,7 @@
 CELLS    := csa
 KIT      := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 SIZES    := $(CELLS:%=build/sizes/%.csv)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -12,7 +13,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 SIZER    := sizer/sizes.tcl
 
-.PHONY: all sizes netlists layouts signoff test clean
+.PHONY: all sizes netlists layouts signoff test behavioural clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -37,6 +38,17 @@ test: $(NETLISTS)
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Design aids
+# ----------------------------------------------------------------------------
+
+BEHAVIOURAL_CORNERS := ss_-20 ss_27 tt_-20 tt_27 ff_-20 ff_27
+
+behavioural: $(BEHAVIOURAL_CORNERS:%=build/behavioural/%/report.txt)
+
+build/behavioural/%/report.txt: benches/behavioural/csa_behavioural.sp benches/behavioural/run.tcl benches/measure.tcl
+	tclsh benches/behavioural/run.tcl $(firstword $(subst _, ,$*)) $(lastword $(subst _, ,$*)) $(@D)
 
 # ----------------------------------------------------------------------------
 # Products

@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# charge.test    Charge bench against a hand calculation
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sizes.tcl]
+source [file join $root benches measure.tcl]
+
+# ----------------------------------------------------------------------------
+# Bench runner
+# ----------------------------------------------------------------------------
+
+# Runs benches/charge.sp on the schematic netlist at one corner, with the
+# header that signoff would write, and returns the printed figures.
+proc run_charge {corner capacitor temp bwlim} {
+    global root env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
+    file mkdir $folder
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
+        puts $channel "osdi $library"
+    }
+    close $channel
+
+    set channel [open [file join $root benches charge.sp] r]
+    set body [join [lrange [split [read $channel] \n] 1 end] \n]
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "* charge at $corner"
+    puts $channel ".lib [file join $models models cornerMOSlv.lib] mos_$corner"
+    puts $channel ".lib [file join $models models cornerCAP.lib] cap_$capacitor"
+    puts $channel ".temp $temp"
+    puts $channel ".param vdd=1.2 bwlim=$bwlim"
+    puts $channel ".include [file join $root build netlists csa.spice]"
+    puts $channel $body
+    close $channel
+
+    set log [exec -ignorestderr sh -c "cd [list $folder] && ngspice -b deck.sp 2>&1"]
+    return [measure::values $log]
+}
+
+# ----------------------------------------------------------------------------
+# Hand calculation
+# ----------------------------------------------------------------------------
+
+# The constants come from the hand calculation of the CSA datasheet at tt,
+# 27 C, BWLIM low: drawn CF 3.62 fF, upper device overlap 2.02 fF, input
+# total 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA, UT 25.85 mV.
+proc hand_gain {} {
+    set electron  1.602e-19
+    set charge    [expr {2000 * $electron}]
+    set feedback  [expr {3.615e-15 + 2.02e-15}]
+    set input     70.2e-15
+    set open_gain 122.0
+    set load      12.5e-15
+    set gm        51e-6
+    set ifeed     4e-9
+    set thermal   25.85e-3
+
+    set ideal    [expr {$charge / $feedback}]
+    set loop     [expr {1.0 / (1.0 + ($input + $feedback) / ($open_gain * $feedback))}]
+    set rise     [expr {$load * ($input + $feedback) / ($gm * $feedback)}]
+    set decay    [expr {$feedback * $thermal / $ifeed}]
+    set ratio    [expr {$rise / $decay}]
+    set ballistic [expr {pow($ratio, $ratio / (1.0 - $ratio))}]
+    return [expr {$ideal * $loop * $ballistic * 1000.0 / 2.0}]
+}
+
+test hand-value {the hand calculation gives about 20 mV/ke-} -body {
+    format %.1f [hand_gain]
+} -result 20.2
+
+test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
+    set values [run_charge tt typ 27 0]
+    lassign [measure::require $values {gain_mv_per_ke baseline_v}] gain baseline
+    set ratio [expr {$gain / [hand_gain]}]
+    list [expr {$ratio > 0.75 && $ratio < 1.25}] [format %.2f $ratio]
+} -match glob -result {1 *}
+
+test gain-sense {the bench reads a positive swing, not an inverted one} -body {
+    set values [run_charge tt typ 27 0]
+    lassign [measure::require $values {gain_mv_per_ke}] gain
+    expr {$gain > 0}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Bench bias devices
+# ----------------------------------------------------------------------------
+
+# MFP must match MF and the load mirror must match MP in finger width and
+# length, or IF and the load current drift from the bench sources.
+proc bench_device {name} {
+    global root
+    set channel [open [file join $root benches charge.sp] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^$name\\s.*\\sw=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\d+)" $text -> w l fingers]} {
+        error "charge.sp has no sized device $name"
+    }
+    return [list [expr {$w / $fingers}] $l]
+}
+
+proc same_size {first second} {
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc cell_device {name} {
+    global root
+    set row [dict get [::sizes::read [file join $root build sizes csa.csv]] $name]
+    return [list [dict get $row finger_w_um] [dict get $row l_um]]
+}
+
+test bench-mfp-matches-mf {MFP has MF's finger width and length} -body {
+    same_size [bench_device xmfp] [cell_device MF]
+} -result 1
+
+test bench-load-matches-mp {the load mirror has MP's finger width and length} -body {
+    same_size [bench_device xmpb] [cell_device MP]
+} -result 1
+
+test bench-device-missing {a device missing from the bench fails} -body {
+    bench_device xnone
+} -returnCodes error -result {charge.sp has no sized device xnone}
+
+cleanupTests
