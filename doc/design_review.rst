@@ -1,0 +1,250 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Review findings, their fixes and coverage
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The table below lists each finding of the design review (R1 to R10) and the
+two cases of the second reading of the plan (S1 and S2). The last column
+names the run that covers the finding, or "open" and the part that will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - MF conducts at the baseline and drains Cf during the rise, so with
+       8 fF the gain at ss, -20 C is 12 to 17 mV/ke- and 1200 e- never
+       crosses 800 e-.
+     - Effective Cf 5.5 to 6 fF, IF 4 nA nominal and at most 10 nA, gain
+       budgeted after the discharge loss with both BWLIM settings, C_BW sized
+       so that 1200 e- peaks above 1000 e-.
+     - benches/behavioural/csa_behavioural.sp at ss, -20 C. Row charge_gain
+       on the extracted csa at every corner and temperature with BWLIM 0
+       and 1. Open: time_walk, tot_inl and the 1:4 mirror fault, with the
+       walk and tot benches on the pixel top.
+   * - R2
+     - high
+     - The fixed half-range cell moves the DAC zero to code 7.5 or 23.5, and
+       0.2 uA full scale is short of the 7.8 mV untuned spread.
+     - One fixed unit into the left load, so the current is (2c - 30) units
+       with zero at code 15. Full scale near 0.3 uA, set by the study.
+     - Open: the dac bench, the named outliers of the tune bench and
+       make study-idac, with the trim DAC.
+   * - R3
+     - high
+     - Tables at one 5 um finger width put ID/W of a 0.5 um finger 53 % high
+       and gm 28 % off.
+     - Finger width is a table key (0.5, 1, 2, 5 um), interpolated
+       logarithmically.
+     - Open: the invariant test at 0.5 um, 5 um and an untabulated finger
+       width, with the sizer.
+   * - R4
+     - medium
+     - The VDS grid began at 50 mV, below which the lower self-cascode
+       device, MF and the switches sit, so gds came out 39 % high.
+     - VDS from 0 to 0.2 V in 10 mV steps. The invariant runs at each
+       device's own VDS and VSB.
+     - Open: invariant rows for the lower self-cascode device and MF, with
+       the sizer.
+   * - R5
+     - medium
+     - A clocked register cannot load a trim code at an operating point.
+     - Each bisection step is a short transient that shifts the code in and
+       ramps VTH, with the measure in may_fail.
+     - Open: the tune bench, with the pixel top and the trim register.
+   * - R6
+     - medium
+     - About 300 transients and 240 tune samples fit the 60 minutes of CI
+       only at a suitable time step.
+     - Time each kind of run on an extracted netlist and budget count times
+       time.
+     - Partly: doc/budget.rst times one charge transient and one 1 us
+       transient on the extracted csa. Open: one tune sample, one tot point
+       and the whole CI run, with the pixel top.
+   * - R7
+     - medium
+     - A 1 Hz leakage pole needs about 9 pF at tt, and RL spreads over three
+       decades across corners.
+     - Loop unity-gain frequency at most 1 kHz at ff, 27 C, CL at most
+       0.5 pF, several long RL devices in series.
+     - Open: the AC loop bench at ff, 27 C and the leak bench at every
+       corner, with the leakage loop.
+   * - R8
+     - high
+     - The upper self-cascode device's Cgd lies from IN to OUT beside Cf and
+       A0 is modest, so a drawn 8 fF gave 10.4 to 14.7 mV/ke-.
+     - Effective feedback capacitance 5.5 to 6 fF, so the drawn cap_cmim is
+       3 to 4 fF, and A0 at least 100 at ss, -20 C.
+     - benches/behavioural/csa_behavioural.sp with the worst-corner A0 and
+       Cgd. Row charge_gain on the extracted csa at every corner and
+       temperature with BWLIM 0 and 1.
+   * - R9
+     - medium
+     - The VSB grid stopped at 0.4 V below MF and the PMOS pair, and a mirror
+       with unequal finger widths errs by up to 1.6 times.
+     - VSB to 0.6 V. Mirror devices are sized as one group with equal
+       finger widths. The lower self-cascode device is requested by VDS and
+       ID.
+     - Open: invariant rows for MF and the PMOS pair and the mirror group
+       test, with the sizer. The tot bench at every corner, with the pixel
+       top.
+   * - R10
+     - low
+     - Layout scripts in Python cannot read sizes written as Tcl, and sizes
+       derived twice drift into LVS property errors.
+     - The sizer writes one plain table a cell, read by the template filler
+       and the layout scripts alike.
+     - LVS of csa in signoff, sizes within 1 %, with build/sizes/csa.csv
+       read by the template filler and the layout script. Open for the other
+       cells, with their layouts.
+   * - S1
+     - high
+     - The tune bench refers each sample's trip to its own baseline, so the
+       baseline spread never reaches untuned_e or tuned_e and the DAC full
+       scale drawn from it comes out short.
+     - One fixed VTH for all samples of a corner and temperature. The
+       threshold is VTH minus the trip voltage over the sample's own gain,
+       and every sample is trimmed toward the same 800 e-.
+     - Hand check in section 2. Open: the tune bench and make study-idac,
+       with the pixel top.
+   * - S2
+     - high
+     - With every RL gate tied on the CL side, the OTA output falling during
+       a large hit makes the chain a string of forward diodes that drains
+       CL, so ML sources more current and the next hit's ToT is short.
+     - Tie every RL gate to its OTA-side terminal.
+     - benches/study/rl_chain.sp at ff, 27 C on the bare chain (section 3).
+       Open: a two-hit transient at 10 nA leakage comparing both ToT values
+       and baselines, with the leakage loop.
+
+The open items stand in signoff/pending. S1 and S2 hold there as the rules
+plan:case:tune_baseline and plan:case:rl_gate_tie.
+
+2 Case S1, baseline in the tune bench
+=====================================
+
+The plan, section 5.2, turns each sample's trip voltage into electrons with
+the sample's own gain and baseline. The ramp runs with the CSA at rest, so
+the trip voltage is the baseline plus the offset and the baseline cancels. On
+the chip every pixel sees the one global VTH, and a baseline shift moves its
+threshold. The case's example, worked by hand, gives the table below for a
+gain of 20 mV/ke-, no comparator offset, code 15 and a chip VTH of 420 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Baseline
+     - Trip at code 15
+     - Bench reading
+     - Threshold on the chip
+   * - A
+     - 400 mV
+     - 400 mV
+     - 0 e-
+     - 1000 e-
+   * - B
+     - 405 mV
+     - 405 mV
+     - 0 e-
+     - 750 e-
+
+The 250 e- between the two pixels is missing from untuned_e and tuned_e. The
+input device, which the plan, section 4.4, counts among the sources of the
+untuned spread, drops out of the measurement, and the full scale taken from
+the measured spread comes out short by the baseline spread. The same holds
+when the leakage loop holds the baseline, since the offset of its OTA then
+moves it. With the fix, VTH minus the trip voltage over the gain gives
+1000 e- and 750 e-, and trimming both toward 800 e- removes the difference.
+The fixed VTH is the one that puts the mismatch-free sample of that corner
+and temperature at 800 e-.
+
+The case held for the plan. Its size on the chip waits for the Monte Carlo
+runs of the tune bench.
+
+3 Case S2, gate tie of the RL chain
+===================================
+
+benches/study/rl_chain.sp holds two chains of four sg13_lv_nmos of
+0.15/10 um at ff, 27 C, each into a 0.5 pF cap_cmim (18.2 um square) as CL.
+One chain ties each gate to the terminal on the CL side, the other to the
+terminal on the OTA side. An ideal source stands for the OTA output and steps
+down by 0.8 V for 400 ns. The same deck puts the ML gate at 10 nA at 0.91 to
+0.98 V for three trial ML sizes, so OTA rest levels of 0.8 V and 1.0 V
+bracket it. The table below sets the case's estimate beside the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 27 21
+
+   * - Quantity
+     - Case
+     - Gate on the CL side
+     - Gate on the OTA side
+   * - One device at 0.2 V, source at 0.6 V
+     - 6 nA
+     - 8.7 nA
+     - 0.020 nA
+   * - One device at 0.2 V, source at 0 V
+     -
+     - 30.5 nA
+     - 0.24 nA
+   * - Chain current at the end of the step, rest 0.8 V
+     -
+     - 17.0 nA, 0.16 to 0.23 V a device
+     - 0.0003 nA
+   * - CL charge lost during the step, rest 0.8 and 1.0 V
+     - 2.4 fC (5 mV)
+     - 6.4 and 4.1 fC (12.9 and 8.2 mV)
+     - below 0.0001 fC
+   * - Deepest CL drop, rest 0.8 and 1.0 V
+     - 5 mV
+     - 17.2 and 12.4 mV, 36 us after the step
+     - 0.04 and 0.02 mV at 50 us
+   * - CL drop 1 ms after the step, rest 0.8 and 1.0 V
+     - none, recovered in about 150 us
+     - 14.7 and 11.4 mV
+     -
+   * - CL drop 10 ms after the step, rest 0.8 and 1.0 V
+     -
+     - 3.1 and 5.2 mV
+     -
+
+CL keeps falling after the OTA output returns, because it refills the inner
+nodes of the chain through the last device, which is still forward biased.
+With the OTA output at rest the chain then recovers over milliseconds. When
+the loop raises the OTA output to correct the error, the CL-side chain is in
+its blocked direction and passes about 0.02 nA through a device whose source
+sits at 0.6 V, so refilling 8.6 fC takes several hundred microseconds. With
+the case's ML slope of 0.3 nA per mV, the 12 to 17 mV drop gives ML 3.7 to
+5.2 nA more, which adds to the 4 nA discharge. A hit 50 us later would then
+see 8 to 9 nA and a ToT of about half. This last figure rests on the case's
+ML model and waits for the two-hit bench.
+
+With the gates on the OTA side the chain holds CL within 0.04 mV. A rising
+OTA output now meets the chain in its forward direction, so a CSA output
+that dips below its reference would move CL quickly the other way. The
+two-hit bench reads the baseline after each hit for that reason.
+
+The same deck settles the two RL values of the design review, R7. One device
+at 10 mV is 0.137 GOhm with its source at 0 V and 1.65 GOhm with its source
+at 0.6 V, so the finding's 1.6 GOhm and the re-run's 0.14 GOhm describe the
+same device at two source levels.
+
+The case held for the plan and is worse than its estimate. CL loses 1.7 to
+2.7 times the case's charge during the step and 2.5 to 3.5 times at its
+deepest, and recovers over hundreds of microseconds at best. The OTA-side tie
+blocks it.
