@@ -62,7 +62,7 @@ build/netlists/%.spice: netlists/%.spice build/sizes/%.csv $(SIZER) sizer/fill_n
 
 # A script that ends without writing its output still exits 0, so the old
 # layout is removed first and a missing or empty one fails here.
-build/gds/%.gds: layout/%.py build/sizes/%.csv
+build/gds/%.gds: layout/%.py layout/draw.py build/sizes/%.csv
 	@mkdir -p $(@D)
 	rm -f $@
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd sizes=build/sizes/$*.csv -rd output=$@

@@ -13,7 +13,7 @@ mos  M2        sg13_lv_nmos   4.0    1.0    2
 mos  MP        sg13_lv_pmos   4.0    8.0    2
 
 # feedback and discharge
-cap  CF        cap_cmim       1.5    1.5
+cap  CF        cap_cmim       1.15   1.15
 mos  MF        sg13_lv_nmos   0.5    8.0    1
 
 # bandwidth limit

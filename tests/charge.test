@@ -51,31 +51,30 @@ proc run_charge {corner capacitor temp bwlim} {
 # ----------------------------------------------------------------------------
 
 # The constants come from the hand calculation of the CSA datasheet at tt,
-# 27 C, BWLIM low: drawn CF 3.62 fF, upper device overlap 2.02 fF, input
-# total 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA, UT 25.85 mV.
+# 27 C, BWLIM low: drawn CF 2.17 fF, upper device overlap 2.02 fF, input
+# total 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA. The output rises
+# with one pole while MF, saturated a few UT above IN, drains Cf with IF.
 proc hand_gain {} {
-    set electron  1.602e-19
-    set charge    [expr {2000 * $electron}]
-    set feedback  [expr {3.615e-15 + 2.02e-15}]
+    set charge    [expr {2000 * 1.602e-19}]
+    set feedback  [expr {2.168e-15 + 2.02e-15}]
     set input     70.2e-15
     set open_gain 122.0
     set load      12.5e-15
     set gm        51e-6
     set ifeed     4e-9
-    set thermal   25.85e-3
 
-    set ideal    [expr {$charge / $feedback}]
-    set loop     [expr {1.0 / (1.0 + ($input + $feedback) / ($open_gain * $feedback))}]
-    set rise     [expr {$load * ($input + $feedback) / ($gm * $feedback)}]
-    set decay    [expr {$feedback * $thermal / $ifeed}]
-    set ratio    [expr {$rise / $decay}]
-    set ballistic [expr {pow($ratio, $ratio / (1.0 - $ratio))}]
-    return [expr {$ideal * $loop * $ballistic * 1000.0 / 2.0}]
+    set loop  [expr {1.0 / (1.0 + ($input + $feedback) / ($open_gain * $feedback))}]
+    set step  [expr {$charge / $feedback * $loop}]
+    set rise  [expr {$load * ($input + $feedback) / ($gm * $feedback)}]
+    set slope [expr {$ifeed / $feedback}]
+    set time  [expr {$rise * log($step / ($rise * $slope))}]
+    set peak  [expr {$step - $rise * $slope - $slope * $time}]
+    return [expr {$peak * 1000.0 / 2.0}]
 }
 
-test hand-value {the hand calculation gives about 20 mV/ke-} -body {
+test hand-value {the hand calculation gives about 26 mV/ke-} -body {
     format %.1f [hand_gain]
-} -result 20.2
+} -result 25.5
 
 test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
     set values [run_charge tt typ 27 0]

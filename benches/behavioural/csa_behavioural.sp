@@ -16,7 +16,7 @@
 .param ifeed        = 4n
 .param cbw          = 15f
 .param bwlim        = 1
-.param cfw          = 1.5
+.param cfw          = 1.15
 .param mfw          = 0.5
 .param mfl          = 8
 .param charge       = 2000
