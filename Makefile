@@ -13,7 +13,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 SIZER    := sizer/sizes.tcl
 
-.PHONY: all sizes netlists layouts signoff test behavioural clean
+.PHONY: all sizes netlists layouts signoff test behavioural budget views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -46,6 +46,18 @@ clean:
 BEHAVIOURAL_CORNERS := ss_-20 ss_27 tt_-20 tt_27 ff_-20 ff_27
 
 behavioural: $(BEHAVIOURAL_CORNERS:%=build/behavioural/%/report.txt)
+
+# The committed pictures in views/ are made here from the built layouts.
+views: $(CELLS:%=views/%.png)
+
+views/%.png: build/gds/%.gds layout/view.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/view.py -rd gds=$< -rd png=$@
+
+# The extracted netlist is the one signoff simulates, written by its extract
+# command so that the timing runs see the same parasitics.
+budget: $(NETLISTS) $(LAYOUTS)
+	signoff extract signoff/pixel.toml csa
+	tclsh benches/timing/budget.tcl build/extracted/csa.spice build/budget
 
 build/behavioural/%/report.txt: benches/behavioural/csa_behavioural.sp benches/behavioural/run.tcl benches/measure.tcl
 	tclsh benches/behavioural/run.tcl $(firstword $(subst _, ,$*)) $(lastword $(subst _, ,$*)) $(@D)

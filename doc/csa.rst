@@ -36,24 +36,62 @@ VDDA      supply     Analog supply, 1.2 V
 VSS       supply     Ground, tied to the p+ guard ring
 ========  =========  ====================================================
 
-3 Devices
+3 Results
+=========
+
+signoff judges the cell in every CI run. The figures below are from
+``make`` in a fresh clone, which ran ``signoff run signoff/pixel.toml`` and
+ended SIGNOFF OPEN with the rows of section 9 still pending.
+
+==========================  ==========================================
+Item                        Result
+==========================  ==========================================
+DRC (kit KLayout deck)      No violation
+LVS (Magic and Netgen)      10 devices and 7 ports match
+Extraction                  43.6 fF of wiring capacitance
+Area                        372.7 um2, 16.97 um x 21.96 um
+charge_gain, extracted      19.7 to 22.8 mV/ke- against at least 15
+Cf fault                    12.3 to 14.4 mV/ke-, all 12 points caught
+==========================  ==========================================
+
+The charge bench ``benches/charge.sp`` gave these figures on the extracted
+netlist.
+
+=========  =========  ===========  ==============  ==============
+Corner     Temp (C)   Baseline     Gain BWLIM 0    Gain BWLIM 1
+                      (V)          (mV/ke-)        (mV/ke-)
+=========  =========  ===========  ==============  ==============
+tt         -20        0.420        22.8            20.5
+tt         27         0.399        22.0            19.8
+ss         -20        0.477        22.7            20.3
+ss         27         0.456        22.0            19.7
+ff         -20        0.366        22.8            20.5
+ff         27         0.345        22.0            19.9
+=========  =========  ===========  ==============  ==============
+
+The plan's aim of 20 mV/ke- at ss, -20 C holds with both BWLIM settings.
+With BWLIM set it falls to 19.7 and 19.8 mV/ke- at 27 C.
+
+4 Devices
 =========
 
 The sizes stand in ``design/csa.tcl``, one device a line, and reach the
 netlist and the layout through ``build/sizes/csa.csv``.
 
-========  ============  =======  =======  =======  =====================================
-Device    Model         W (um)   L (um)   Fingers  Reason
-========  ============  =======  =======  =======  =====================================
-M1        sg13_lv_nmos  0.7      0.5      1        Lower self-cascode device, near 0.11 V
-M2        sg13_lv_nmos  4.0      1.0      2        Upper device, 2.9 times M1's W/L
-MP        sg13_lv_pmos  4.0      8.0      2        Long load for A0, knee near 0.86 V
-CF        cap_cmim      1.5      1.5      1        3.6 fF drawn
-MF        sg13_lv_nmos  0.5      8.0      1        Long, so IF moves little with VDS
-MSN, MSP  lv nmos, pmos 0.3      0.13     1        Switch, on resistance far below C_BW
-CBW       cap_cmim      3.1      3.1      1        15 fF
-MIN, MIP  lv nmos, pmos 0.3      0.13     1        Inverter for the switch
-========  ============  =======  =======  =======  =====================================
+==========  =============  ======  ======  =======  ======================================
+Device      Model          W (um)  L (um)  Fingers  Reason
+==========  =============  ======  ======  =======  ======================================
+M1          sg13_lv_nmos   0.7     0.5     1        Lower self-cascode device, near 0.11 V
+M2          sg13_lv_nmos   4.0     1.0     2        Upper device, 2.9 times M1's W/L
+MP          sg13_lv_pmos   4.0     8.0     2        Long load for A0, knee near 0.87 V
+CF          cap_cmim       1.15    1.15    1        Smallest MIM the rules allow, 2.17 fF
+MF          sg13_lv_nmos   0.5     8.0     1        Long, so IF moves little with VDS
+MSN, MSP    sg13_lv_nmos,  0.3     0.13    1        Switch, on resistance far below C_BW
+            sg13_lv_pmos
+CBW         cap_cmim       3.1     3.1     1        15 fF
+MIN, MIP    sg13_lv_nmos,  0.3     0.13    1        Inverter for the switch
+            sg13_lv_pmos
+==========  =============  ======  ======  =======  ======================================
 
 The self-cascode was chosen from a sweep of the stage alone (M1 W 0.5 to
 1 um and L 0.5 to 1.5 um, M2 W 3 and 4 um and L 0.6 to 1 um, MP 4/8 um) as a
@@ -69,36 +107,39 @@ Baseline (V)     0.477      0.399      0.345
 Output knee (V)  0.879      0.872      0.885
 ===============  =========  =========  =========
 
-M2 in one 4 um finger raises A0 to 232 and 112 at the same corners, but its
-larger drain slows the rise and costs 1 mV/ke- of charge gain, so M2 keeps
-two fingers.
-
 The knee is the output level where the stage gain has fallen to half. A
-15000 e- signal at 23 mV/ke- adds 0.35 V to the baseline and stays below it
-at every corner.
+15000 e- signal at the extracted 22.7 mV/ke- adds 0.34 V to the baseline
+and tops out at 0.82 V at ss, -20 C, 60 mV below the knee. M2 in one 4 um
+finger raises A0 to 232 and 112 at the same corners, but its larger drain
+slows the rise and cost 1 mV/ke- of charge gain on the schematic, so M2
+keeps two fingers.
 
-4 Effective feedback capacitance
+5 Effective feedback capacitance
 ================================
 
 The charge gain is set by the drawn CF together with the gate-drain overlap
 of M2, which lies directly from IN to OUT, and the extracted IN-to-OUT
-coupling. M1's overlap lands on the middle node and does not count. An
-operating point of the cell in the charge bench at tt, 27 C gives the parts
-below.
+coupling. M1's overlap lands on the middle node and does not count.
 
-==========================================  ============
-Part                                        Value (fF)
-==========================================  ============
-CF, 1.5 um x 1.5 um at 1.5 fF/um2 + edge    3.62
-M2 gate-drain overlap (cgdol)               2.02
-Effective Cf before extraction              5.64
-==========================================  ============
+==========================================  ============  ==========================
+Part                                        Value (fF)    Source
+==========================================  ============  ==========================
+CF, 1.15 um square at 1.5 fF/um2 + edge     2.17          Kit's cap_cmim equation
+M2 gate-drain overlap (cgdol)               2.02          Operating point, tt, 27 C
+IN-to-OUT wiring                            0.57          Extracted netlist
+Effective Cf                                4.76
+==========================================  ============  ==========================
 
-The ideal gain is then 160.2 aC / 5.64 fF = 28.4 mV/ke-. Doubling the drawn
-CF raises the effective Cf to 9.3 fF, which is the planted fault of
-section 8.
+The plan budgets 5.5 to 6 fF. The extracted netlist also loads IN (2.6 fF
+to VSS, 2.1 fF to the middle node, 1.5 fF to VF) and OUT, and those losses
+took the charge gain about 20 % below the schematic's. With CF 1.5 um
+square, close to the plan's 5.5 fF, a scratch run of the charge bench on an
+earlier extraction of this layout (0.52 fF of IN-to-OUT wiring) gave
+17.5 mV/ke- at ss, -20 C with BWLIM set, so CF was cut to the kit's smallest
+MIM. The MIM.f rule sets that at 1.30 um2, so the square is
+1.15 um and not the PCell's 1.14 um.
 
-5 Behavioural proof
+6 Behavioural proof
 ===================
 
 The behavioural deck ``benches/behavioural/csa_behavioural.sp`` replaces the
@@ -107,10 +148,11 @@ with A0 = 100 (the floor the plan sets for ss, -20 C, and about the stage's
 own worst of 99.7 at ff, 27 C), 10 fF at the output, 17 fF of input device
 and the 2.0 fF overlap of M2. CF is the kit's cap_cmim and MF and MFP are the
 kit's NMOS, so the discharge loss is real. It is a design aid, its ideal
-parts stay out of the signed-off cell, and it is run by ``make behavioural``
-(six corner and temperature folders under build/behavioural). The threshold
-sits at 800 e- of the gain measured at 2000 e-, and the ToT fit runs over
-1200, 2000, 3000, 5000, 8000, 11000 and 15000 e-.
+parts stay out of the signed-off cell, and it holds no layout coupling. It
+is run by ``make behavioural`` (six corner and temperature folders under
+build/behavioural). The threshold sits at 800 e- of the gain measured at
+2000 e-, and the ToT fit runs over 1200, 2000, 3000, 5000, 8000, 11000 and
+15000 e-.
 
 The figures of ``make behavioural`` at IF = 4 nA and C_BW = 15 fF are:
 
@@ -118,73 +160,70 @@ The figures of ``make behavioural`` at IF = 4 nA and C_BW = 15 fF are:
 Corner     Gain (mV/ke-)       1200 e- peak     ToT at 15 ke  INL (%)
            BWLIM 0 / 1         (e-) BWLIM 1     (ns) BWLIM 1  BWLIM 1
 =========  ==================  ===============  ============  =========
-ss, -20 C  22.1 / 20.8         1186             586           2.53
-ss, 27 C   22.3 / 21.1         1190             583           2.91
-tt, -20 C  23.2 / 21.7         1185             558           2.41
-tt, 27 C   23.4 / 22.0         1188             555           2.75
-ff, -20 C  24.3 / 22.6         1183             532           2.31
-ff, 27 C   24.5 / 22.9         1187             529           2.60
+ss, -20 C  28.4 / 26.2         1179             543           2.75
+ss, 27 C   28.7 / 26.6         1183             538           2.60
+tt, -20 C  29.3 / 27.0         1177             519           2.72
+tt, 27 C   29.6 / 27.3         1182             515           2.52
+ff, -20 C  30.3 / 27.7         1175             497           2.70
+ff, 27 C   30.7 / 28.1         1180             493           2.49
 =========  ==================  ===============  ============  =========
 
 At ss, -20 C the gain after the discharge loss is at least 20 mV/ke- with
-both BWLIM settings, a 1200 e- signal peaks at 1186 e- against a 1000 e-
-mark with C_BW in, and the ToT non-linearity up to 15000 e- is 2.5 %. The
-same deck with MF at L = 2 um gave 3.9 % (run at ss, -20 C, IF 4 nA), which
-is why MF is 8 um long.
+both BWLIM settings, a 1200 e- signal peaks at 1179 e- against a 1000 e-
+mark with C_BW in, and the ToT non-linearity up to 15000 e- is 2.75 %. The
+CSA's own share of the time-walk, the threshold crossing of 1200 e- less
+that of 15000 e-, is 3.5 ns without C_BW and 5.8 ns with it. The same deck
+with MF at L = 2 um gives 4.5 % (``tclsh benches/behavioural/run.tcl ss -20
+FOLDER mfl=2``), which is why MF is 8 um long.
 
-At the IF ceiling of 10 nA (``tclsh benches/behavioural/run.tcl ss -20 FOLDER
-ifeed=10n``) the gain falls to 19.8 and 17.9 mV/ke-, the ToT at 15000 e- to
-238 ns and the INL stays at 2.4 %. The gain then misses the plan's 20 mV/ke-
-aim while it still meets the specification's 15 mV/ke-. The column bias
-must hold IF near its 4 nA nominal.
+At the IF ceiling of 10 nA (``tclsh benches/behavioural/run.tcl ss -20
+FOLDER ifeed=10n``) the gain falls to 24.7 and 21.8 mV/ke-, the ToT at
+15000 e- to 222 ns and the INL stays at 2.3 %.
 
-The values chosen here are:
+The values chosen are:
 
 ==========================  ==========================================
 Quantity                    Value
 ==========================  ==========================================
-Drawn CF                    3.62 fF (1.5 um x 1.5 um)
-Effective Cf                5.6 fF before extraction
+Drawn CF                    2.17 fF (1.15 um x 1.15 um)
+Effective Cf                4.76 fF after extraction
 A0 of the stage             99.7 (ff, 27 C) to 197 (ss, -20 C)
 IF                          4 nA nominal from MFP, MF and MFP 0.5/8 um
 C_BW                        15 fF (3.1 um x 3.1 um)
 ==========================  ==========================================
 
-A C_BW of 20 fF lowered the gain at ss, -20 C with BWLIM set to 19.9 mV/ke-
-on the schematic, so it was cut to 15 fF. The noise at the CSA output
-(``.noise``, 1 kHz to 1 GHz, tt, -20 C, BWLIM set, schematic) rose from 83
-to 87 e- equivalent with that change, estimated as output rms over the
-schematic gain. That estimate is no signoff figure.
-
-6 Hand calculation of the gain
+7 Hand calculation of the gain
 ==============================
 
-The charge bench's figure at tt, 27 C with BWLIM low is compared with the
-hand value below in ``tests/charge.test``, which fails outside 25 %. The
-loop loss takes the total input capacitance (50 fF detector, 18.9 fF of the
-input devices less the 2.0 fF overlap already in Cf, and 3.3 fF of MF's gate
-to source) over A0 times Cf. The discharge loss treats the response as a
-single-pole rise with time constant tr against an exponential return with
-td = Cf UT / IF, MF's small-signal resistance at the baseline, and takes the
-peak fraction (tr/td)^(tr/(td - tr)).
+The charge bench's figure at tt, 27 C with BWLIM low on the schematic is
+compared with the hand value below in ``tests/charge.test``, which fails
+outside 25 %. The constants come from the operating point of the cell in
+that bench. The loop loss takes the total input capacitance (50 fF detector,
+18.9 fF of the input devices less the 2.0 fF overlap already in Cf, and
+3.3 fF of MF's gate to source) over A0 times Cf. The output then rises with
+one pole of time constant tr while MF, saturated once OUT is a few UT above
+IN, drains Cf at the constant slope IF / Cf. The peak falls where the two
+slopes meet, at t = tr ln(V0 / (tr IF / Cf)), and is V0 less tr IF / Cf less
+the slope times t.
 
-=========================================  ===============
-Step                                       Value
-=========================================  ===============
-Ideal gain, 2000 e- over 5.64 fF           28.4 mV/ke-
-Loop factor, 1 / (1 + 75.8 / (122 x 5.64))  0.901
-tr, 12.5 fF x 75.8 fF / (51 uS x 5.64 fF)  3.3 ns
-td, 5.64 fF x 25.85 mV / 4 nA              36.4 ns
-Peak fraction                              0.787
-Hand gain                                  20.2 mV/ke-
-Bench gain, schematic                      22.2 mV/ke-
-=========================================  ===============
+============================================  ===============
+Step                                          Value
+============================================  ===============
+Ideal gain, 2000 e- over 4.19 fF              38.3 mV/ke-
+Loop factor, 1 / (1 + 74.4 / (122 x 4.19))    0.873
+Step V0 at 2000 e-                            66.8 mV
+tr, 12.5 fF x 74.4 fF / (51 uS x 4.19 fF)     4.35 ns
+Discharge slope IF / Cf                       0.955 mV/ns
+Time of the peak                              12.1 ns
+Peak, 66.8 - 4.2 - 11.5 mV                    51.1 mV
+Hand gain                                     25.5 mV/ke-
+Bench gain, schematic                         28.0 mV/ke-
+============================================  ===============
 
-The bench reads 10 % above the hand value because MF's current saturates
-once the output moves more than a few UT above IN, so the true return is
-slower than the small-signal td.
+The bench reads 10 % above the hand value. MF does not saturate at once, so
+the true return starts slower than IF / Cf.
 
-7 Schematic figures
+8 Schematic figures
 ===================
 
 ``signoff sim signoff/pixel.toml charge --schematic --at bwlim=0,1`` runs
@@ -194,21 +233,31 @@ the signoff bench on the schematic netlist at the specification's corners
 =========  =========  ==============  ==============
 Corner     Temp (C)   Gain BWLIM 0    Gain BWLIM 1
 =========  =========  ==============  ==============
-tt         -20        22.8            20.7
-tt         27         22.2            20.1
-ss         -20        22.3            20.1
-ss         27         21.8            19.6
-ff         -20        23.3            21.2
-ff         27         22.6            20.6
+tt         -20        28.9            25.4
+tt         27         28.0            24.6
+ss         -20        28.7            25.0
+ss         27         27.9            24.4
+ff         -20        28.9            25.6
+ff         27         27.9            24.7
 =========  =========  ==============  ==============
 
-The baseline runs from 0.345 V (ff, 27 C) to 0.477 V (ss, -20 C).
+9 Notes and open points
+=======================
 
-8 Sign-off
-==========
+The charge bench draws VF from MFP on a second ``csa`` whose IN is tied to
+its OUT, so VF tracks the input device's VGS as the column bias will. MFP
+and the load mirror are kit devices in the bench, which signoff notes as
+devices in no layout. ``tests/charge.test`` holds MFP to MF's finger width
+and length and the load mirror to MP's.
 
-signoff judges DRC, LVS and extraction of ``csa`` and the charge_gain row on
-the extracted netlist at tt, ss and ff, at -20 C and 27 C, with BWLIM 0 and
-1. The planted fault ``tests/faults/cf_doubled.patch`` draws CF twice and
-must fail that row. On the schematic it drops the gain to 13.2 to
-15.7 mV/ke-, and 9 of the 12 points miss 15 mV/ke-.
+With BWLIM low the top plate of C_BW floats behind the open switch. The
+operating point then needs ngspice's transient fallback, which signoff
+notes on the charge bench. The node settles to OUT through the switches'
+leakage.
+
+The planted fault ``tests/faults/cf_doubled.patch`` draws CF 2.05 um square,
+about 6.6 fF, which roughly doubles the effective Cf. It must fail the
+charge_gain row and fails all 12 points.
+
+The noise, time-walk and ToT rows need the channel around the CSA and
+stand in signoff/pending.

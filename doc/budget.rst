@@ -1,0 +1,67 @@
+.. ----------------------------------------------------------------------------
+.. budget.rst    Simulation time budget of sign-off
+.. ----------------------------------------------------------------------------
+
+===============
+Run-time budget
+===============
+
+1 Measured runs
+===============
+
+``make budget`` extracts ``csa`` with ``signoff extract`` and times two
+single-thread ngspice runs on that netlist at tt, 27 C with BWLIM set. The
+charge run is ``benches/charge.sp`` as signoff runs it (200 ns at a 0.1 ns
+step). The ToT run is the same deck at 15000 e- over 1 us at a 0.5 ns step,
+the step planned for the tot bench. Three repeats on an 8-core machine with
+nothing else running gave the times below.
+
+==========  =====================  ===============  ==============
+Run         Simulated              Wall time (s)    Output swing
+==========  =====================  ===============  ==============
+charge      200 ns, 0.1 ns step    0.57 to 0.75     39.7 mV
+tot point   1 us, 0.5 ns step      0.85 to 1.22     345 mV
+==========  =====================  ===============  ==============
+
+Both runs hold the extracted CSA and the replica of the charge bench, 12
+transistors and 2 MIM capacitors each with 41 wiring capacitors, plus the
+bench's two bias transistors. The whole signoff run of this issue (DRC,
+LVS, extraction, 12 charge runs and the Cf fault's 12 more) took 13 s of
+wall time in a fresh clone (``time make``).
+
+2 Planned runs
+==============
+
+The table below counts the transistor-level runs that the plan's benches
+will make in one signoff run. Times for the CSA alone are the measured ones
+of section 1. The pixel top is not drawn yet, so its times are an estimate
+that scales the CSA's by the device count, about 41 against 12, which is
+3.4 times. That scaling is an assumption and no run.
+
+=========  ==============================  ======  =======  ==========
+Bench      Sweep                           Runs    CSA (s)  Pixel (s)
+=========  ==============================  ======  =======  ==========
+supply     3 corners, 2 temperatures       6       1        3
+charge     the same, 2 BWLIM               12      8        27
+noise      the same, 2 BWLIM               12      12       41
+walk       the same, 2 BWLIM, 2 charges    24      24       82
+tot        the same, 2 BWLIM, 7 charges    84      84       286
+leak       3 corners, 2 temps, 2 currents  12      4        14
+tune       240 samples, 6 steps            1440    1440     4900
+=========  ==============================  ======  =======  ==========
+
+The faults rerun their rows. The Cf fault reruns charge (12 runs), the
+mirror fault reruns tot (84 runs) and the DAC fault reruns tune (1440 runs).
+With the estimate above the tune bench and its fault take about 9800 s of
+single-thread time, 20 minutes on 8 cores and 82 minutes on 2. That is
+more than the 40 minutes the plan gives signoff on a 2-core machine, and
+each tune sample would take about 20 s against the plan's 5 s.
+
+3 Open points
+=============
+
+The tune sample and the tot point have not been timed on an extracted pixel
+top, which does not exist yet. The row ``plan:part:budget_pixel`` of
+signoff/pending keeps this open. The tune bench will need a shorter
+transient per bisection step, a coarser step where the threshold allows, or
+fewer steps per sample to meet 5 s a sample.
