@@ -9,6 +9,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer sizes.tcl]
 source [file join $root benches measure.tcl]
+source [file join $root benches spice.tcl]
 
 # ----------------------------------------------------------------------------
 # Bench runner
@@ -16,34 +17,15 @@ source [file join $root benches measure.tcl]
 
 # Runs benches/charge.sp on the schematic netlist at one corner, with the
 # header that signoff would write, and returns the printed figures.
-proc run_charge {corner capacitor temp bwlim} {
-    global root env
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
-    file mkdir $folder
-
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
-        puts $channel "osdi $library"
-    }
-    close $channel
-
+proc run_charge {corner temp bwlim} {
+    global root
     set channel [open [file join $root benches charge.sp] r]
     set body [join [lrange [split [read $channel] \n] 1 end] \n]
     close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel "* charge at $corner"
-    puts $channel ".lib [file join $models models cornerMOSlv.lib] mos_$corner"
-    puts $channel ".lib [file join $models models cornerCAP.lib] cap_$capacitor"
-    puts $channel ".temp $temp"
-    puts $channel ".param vdd=1.2 bwlim=$bwlim"
-    puts $channel ".include [file join $root build netlists csa.spice]"
-    puts $channel $body
-    close $channel
-
-    set log [exec -ignorestderr sh -c "cd [list $folder] && ngspice -b deck.sp 2>&1"]
-    return [measure::values $log]
+    set deck [join [list "* charge at $corner" {*}[spice::header $corner $temp] \
+        ".param vdd=1.2 bwlim=$bwlim" ".include [file join $root build netlists csa.spice]" $body] \n]
+    set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
+    return [measure::values [spice::run $folder deck $deck]]
 }
 
 # ----------------------------------------------------------------------------
@@ -77,14 +59,14 @@ test hand-value {the hand calculation gives about 26 mV/ke-} -body {
 } -result 25.5
 
 test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
-    set values [run_charge tt typ 27 0]
+    set values [run_charge tt 27 0]
     lassign [measure::require $values {gain_mv_per_ke baseline_v}] gain baseline
     set ratio [expr {$gain / [hand_gain]}]
     list [expr {$ratio > 0.75 && $ratio < 1.25}] [format %.2f $ratio]
 } -match glob -result {1 *}
 
 test gain-sense {the bench reads a positive swing, not an inverted one} -body {
-    set values [run_charge tt typ 27 0]
+    set values [run_charge tt 27 0]
     lassign [measure::require $values {gain_mv_per_ke}] gain
     expr {$gain > 0}
 } -result 1

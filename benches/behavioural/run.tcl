@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure.tcl]
+source [file join $here .. spice.tcl]
 
 if {$argc < 3} {
     puts stderr "usage: tclsh run.tcl CORNER TEMP FOLDER ?PARAMETER=VALUE ...?"
@@ -13,55 +14,19 @@ lassign $argv corner temp folder
 set overrides [lrange $argv 3 end]
 
 # ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-
-set capacitors [dict create tt typ ss wcs ff bcs]
-if {![dict exists $capacitors $corner]} {
-    puts stderr "run.tcl: unknown corner $corner (tt, ss or ff)"
-    exit 2
-}
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "run.tcl: PDK_ROOT is not set"
-    exit 2
-}
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-
-file mkdir $folder
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck"
-foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
-    puts $channel "osdi $library"
-}
-close $channel
-
-set lines [list "* csa_behavioural at $corner, $temp C" \
-    ".lib [file join $models models cornerMOSlv.lib] mos_$corner" \
-    ".lib [file join $models models cornerCAP.lib] cap_[dict get $capacitors $corner]" \
-    ".temp $temp" \
-    ".include [file join $here csa_behavioural.sp]"]
-foreach override $overrides {
-    lappend lines ".param $override"
-}
-lappend lines .end
-set channel [open [file join $folder deck.sp] w]
-puts $channel [join $lines \n]
-close $channel
-
-# ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
 
-set log [file join $folder deck.log]
-if {[catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b deck.sp" > $log 2>@1} message]} {
-    puts stderr "run.tcl: ngspice failed: $message"
-    exit 1
-}
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[regexp -line {^(Error|ERROR|Fatal).*$} $text line]} {
-    puts stderr "run.tcl: ngspice reported: $line"
+set lines [list "* csa_behavioural at $corner, $temp C"]
+if {[catch {
+    lappend lines {*}[spice::header $corner $temp] ".include [file join $here csa_behavioural.sp]"
+    foreach override $overrides {
+        lappend lines ".param $override"
+    }
+    lappend lines .end
+    set text [spice::run $folder deck [join $lines \n]]
+} message]} {
+    puts stderr "run.tcl: $message"
     exit 1
 }
 

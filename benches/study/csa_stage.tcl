@@ -11,6 +11,7 @@ lassign $argv sizes corner temp
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. sizer sizes.tcl]
 source [file join $here .. measure.tcl]
+source [file join $here .. spice.tcl]
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -22,22 +23,13 @@ proc card {table name} {
     return "[dict get $row model] [::sizes::parameters $row]"
 }
 
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set folder [file join build study stage_${corner}_$temp]
-file mkdir $folder
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck"
-foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
-    puts $channel "osdi $library"
-}
-close $channel
 
 # The stage is swept open loop, and the baseline is where OUT equals IN,
 # which is where MF holds it in the closed loop.
 set deck [join [list \
     "* csa gain stage at $corner, $temp C" \
-    ".lib [file join $models models cornerMOSlv.lib] mos_$corner" \
-    ".temp $temp" \
+    {*}[spice::header $corner $temp] \
     "vdda vdda 0 1.2" \
     "ibp  vbp  0 2.5u" \
     "xmpb vbp vbp vdda vdda [card $table MP]" \
@@ -55,14 +47,11 @@ set deck [join [list \
     "meas dc knee_v find v(out) when slope = half cross = 1" \
     ".endc" \
     ".end"] \n]
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-set log [exec -ignorestderr sh -c "cd [list $folder] && ngspice -b deck.sp 2>&1"]
+set log [spice::run $folder deck $deck]
 lassign [measure::require [measure::values $log] {baseline_v open_gain knee_v}] baseline gain knee
 puts [format "%-3s %4s  A0 %6.1f  baseline %.3f V  knee %.3f V" $corner $temp $gain $baseline $knee]

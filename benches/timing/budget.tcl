@@ -11,6 +11,7 @@ lassign $argv netlist folder
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root benches measure.tcl]
+source [file join $root benches spice.tcl]
 
 if {![file readable $netlist]} {
     puts stderr "budget.tcl: cannot read $netlist"
@@ -20,15 +21,6 @@ if {![file readable $netlist]} {
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-file mkdir $folder
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck"
-foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
-    puts $channel "osdi $library"
-}
-close $channel
 
 set channel [open [file join $root benches charge.sp] r]
 set bench [join [lrange [split [read $channel] \n] 1 end] \n]
@@ -50,18 +42,13 @@ if {[dict get $runs tot_1us] eq $bench} {
 
 set report {}
 dict for {name body} $runs {
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel "* $name timing run at tt, 27 C"
-    puts $channel ".lib [file join $models models cornerMOSlv.lib] mos_tt"
-    puts $channel ".lib [file join $models models cornerCAP.lib] cap_typ"
-    puts $channel ".temp 27"
-    puts $channel ".param vdd=1.2 bwlim=1"
-    puts $channel ".include [file normalize $netlist]"
-    puts $channel $body
-    close $channel
-
+    set deck [join [list "* $name timing run at tt, 27 C" {*}[spice::header tt 27] \
+        ".param vdd=1.2 bwlim=1" ".include [file normalize $netlist]" $body] \n]
     set start [clock milliseconds]
-    set log [exec -ignorestderr sh -c "cd [list $folder] && ngspice -b $name.sp 2>&1"]
+    if {[catch {spice::run $folder $name $deck} log]} {
+        puts stderr "budget.tcl: $log"
+        exit 1
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     lassign [measure::require [measure::values $log] {baseline_v peak}] baseline peak
     lappend report [format "%-8s seconds = %.2f   swing_v = %.4f" $name $seconds [expr {$peak - $baseline}]]
