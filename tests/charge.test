@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer sizes.tcl]
 source [file join $root benches measure.tcl]
 source [file join $root benches spice.tcl]
+source [file join $root tests hand.tcl]
 
 # ----------------------------------------------------------------------------
 # Bench runner
@@ -32,36 +33,20 @@ proc run_charge {corner temp bwlim} {
 # Hand calculation
 # ----------------------------------------------------------------------------
 
-# The constants come from the hand calculation of the CSA datasheet at tt,
-# 27 C, BWLIM low: drawn CF 2.17 fF, upper device overlap 2.02 fF, input
-# total 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA. The output rises
-# with one pole while MF, saturated a few UT above IN, drains Cf with IF.
-proc hand_gain {} {
-    set charge    [expr {2000 * 1.602e-19}]
-    set feedback  [expr {2.168e-15 + 2.02e-15}]
-    set input     70.2e-15
-    set open_gain 122.0
-    set load      12.5e-15
-    set gm        51e-6
-    set ifeed     4e-9
-
-    set loop  [expr {1.0 / (1.0 + ($input + $feedback) / ($open_gain * $feedback))}]
-    set step  [expr {$charge / $feedback * $loop}]
-    set rise  [expr {$load * ($input + $feedback) / ($gm * $feedback)}]
-    set slope [expr {$ifeed / $feedback}]
-    set time  [expr {$rise * log($step / ($rise * $slope))}]
-    set peak  [expr {$step - $rise * $slope - $slope * $time}]
-    return [expr {$peak * 1000.0 / 2.0}]
-}
+# CSA constants at tt, 27 C, BWLIM low, from the operating point in the
+# charge bench: drawn CF 2.17 fF, upper device overlap 2.02 fF, input total
+# 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA.
+set csa [dict create feedback [expr {2.168e-15 + 2.02e-15}] input 70.2e-15 \
+    open_gain 122.0 load 12.5e-15 gm 51e-6 ifeed 4e-9]
 
 test hand-value {the hand calculation gives about 26 mV/ke-} -body {
-    format %.1f [hand_gain]
+    format %.1f [hand::gain $csa]
 } -result 25.5
 
 test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
     set values [run_charge tt 27 0]
     lassign [measure::require $values {gain_mv_per_ke baseline_v}] gain baseline
-    set ratio [expr {$gain / [hand_gain]}]
+    set ratio [expr {$gain / [hand::gain $csa]}]
     list [expr {$ratio > 0.75 && $ratio < 1.25}] [format %.2f $ratio]
 } -match glob -result {1 *}
 

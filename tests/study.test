@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# study.test    Design-aid figures against hand values and AC runs
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+source [file join $root benches spice.tcl]
+source [file join $root sizer sizes.tcl]
+source [file join $root tests hand.tcl]
+
+proc within {value reference tolerance} {
+    expr {abs($value / $reference - 1.0) < $tolerance}
+}
+
+# ----------------------------------------------------------------------------
+# Behavioural deck
+# ----------------------------------------------------------------------------
+
+set folder [file join $root build tests behavioural_tt_27]
+exec tclsh [file join $root benches behavioural run.tcl] tt 27 $folder
+set channel [open [file join $folder report.txt] r]
+set report [measure::values [read $channel]]
+close $channel
+
+# The deck's own parameters: CF 2.17 fF with 2.0 fF of overlap, 50 fF of
+# detector, 17 fF of input device and 3.3 fF of MF, A0 100, 10 fF load,
+# 59 uS, IF 4 nA.
+set behavioural [dict create feedback [expr {2.168e-15 + 2.0e-15}] input 70.3e-15 \
+    open_gain 100.0 load 10e-15 gm 59e-6 ifeed 4e-9]
+
+test behavioural-gain {behavioural gain lies within 25 % of the hand value} -body {
+    lassign [measure::require $report gain_mv_per_ke_bw0] gain
+    within $gain [hand::gain $behavioural] 0.25
+} -result 1
+
+# The crossing of 800 e- by 1200 e- on a one-pole rise comes tr ln 3 after
+# the hit, and that of 15000 e- about tr 800/15000.
+test behavioural-walk {the CSA walk lies within 25 % of the one-pole value} -body {
+    lassign [measure::require $report csa_walk_ns_bw0] walk
+    set rise [hand::rise $behavioural]
+    within [expr {$walk * 1e-9}] [expr {$rise * (log(3.0) - 800.0 / 15000.0)}] 0.25
+} -result 1
+
+# MF drains the 14200 e- above threshold with IF, less what the rise loses.
+test behavioural-tot {ToT at 15000 e- lies within 25 % of the charge over IF} -body {
+    lassign [measure::require $report tot_15000_ns_bw0] width
+    within [expr {$width * 1e-9}] [expr {14200 * 1.602e-19 / 4e-9}] 0.25
+} -result 1
+
+test behavioural-small-peak {1200 e- reads near 1200 e- of the 2000 e- gain} -body {
+    lassign [measure::require $report peak_1200_e_bw1] peak
+    within $peak 1200.0 0.10
+} -result 1
+
+test behavioural-unknown-corner {the runner refuses a corner it does not know} -body {
+    catch {exec tclsh [file join $root benches behavioural run.tcl] nocorner 27 $folder} message
+    string match {*unknown corner nocorner*} $message
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Gain stage study
+# ----------------------------------------------------------------------------
+
+# The study reads A0 as the DC slope where OUT equals IN. An AC run of the
+# same stage biased at that input level must give the same gain.
+test stage-gain-against-ac {A0 from the DC slope agrees with an AC run within 5 %} -body {
+    set sizes [file join $root build sizes csa.csv]
+    set line [exec tclsh [file join $root benches study csa_stage.tcl] $sizes tt 27]
+    if {![regexp {A0\s+(\S+)\s+baseline\s+(\S+) V} $line -> gain baseline]} {
+        error "stage study printed no A0: $line"
+    }
+    set table [::sizes::read $sizes]
+    foreach name {MP M1 M2} {
+        set row [dict get $table $name]
+        set card($name) "[dict get $row model] [::sizes::parameters $row]"
+    }
+    set deck [join [list "* stage ac" {*}[spice::header tt 27] \
+        "vdda vdda 0 1.2" "ibp vbp 0 2.5u" \
+        "xmpb vbp vbp vdda vdda $card(MP)" "xmp out vbp vdda vdda $card(MP)" \
+        "xm1 mid in 0 0 $card(M1)" "xm2 out in mid 0 $card(M2)" \
+        "vin in 0 dc $baseline ac 1" \
+        ".control" "ac lin 1 10 10" "let magnitude = abs(v(out))" \
+        "echo \"ac_gain = \$&magnitude\"" ".endc" ".end"] \n]
+    set log [spice::run [file join $root build tests stage_ac] deck $deck]
+    lassign [measure::require [measure::values $log] ac_gain] alternating
+    within $alternating $gain 0.05
+} -result 1
+
+cleanupTests
