@@ -31,7 +31,8 @@ cover it.
      - Effective Cf 5.5 to 6 fF, IF 4 nA nominal and at most 10 nA, gain
        budgeted after the discharge loss with both BWLIM settings, C_BW sized
        so that 1200 e- peaks above 1000 e-.
-     - benches/behavioural/csa_behavioural.sp at ss, -20 C. Row charge_gain
+     - benches/behavioural/csa_behavioural.sp at ss, -20 C (26.2 mV/ke- with
+       C_BW in, 1200 e- peaks at 1179 e-, INL 2.75 %). Row charge_gain
        on the extracted csa at every corner and temperature with BWLIM 0
        and 1. Open: time_walk, tot_inl and the 1:4 mirror fault, with the
        walk and tot benches on the pixel top.
@@ -87,10 +88,15 @@ cover it.
      - The upper self-cascode device's Cgd lies from IN to OUT beside Cf and
        A0 is modest, so a drawn 8 fF gave 10.4 to 14.7 mV/ke-.
      - Effective feedback capacitance 5.5 to 6 fF, so the drawn cap_cmim is
-       3 to 4 fF, and A0 at least 100 at ss, -20 C.
+       3 to 4 fF, and A0 at least 100 at ss, -20 C. As built, the extracted
+       loading took more gain than planned, so CF is the kit's smallest MIM
+       (2.17 fF) and the effective Cf is 4.76 fF after extraction. A0 is 197
+       at ss, -20 C.
      - benches/behavioural/csa_behavioural.sp with the worst-corner A0 and
        Cgd. Row charge_gain on the extracted csa at every corner and
-       temperature with BWLIM 0 and 1.
+       temperature with BWLIM 0 and 1, 19.7 to 22.8 mV/ke- in the CI run.
+       tests/charge.test compares the gain with the hand calculation of the
+       CSA datasheet.
    * - R9
      - medium
      - The VSB grid stopped at 0.4 V below MF and the PMOS pair, and a mirror
