@@ -34,6 +34,15 @@ proc ::spice::header {corner temp} {
         ".temp $temp"]
 }
 
+# The lines of a signoff bench deck after its title, for a deck of our own
+# that puts its header and netlists first.
+proc ::spice::body {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [join [lrange [split $text \n] 1 end] \n]
+}
+
 # Writes the deck and a start-up file into the folder, runs ngspice there
 # on one thread and returns its log. An error line in the log is an error.
 proc ::spice::run {folder name deck} {

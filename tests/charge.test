@@ -17,16 +17,19 @@ source [file join $root tests hand.tcl]
 # ----------------------------------------------------------------------------
 
 # Runs benches/charge.sp on the schematic netlist at one corner, with the
-# header that signoff would write, and returns the printed figures.
+# header that signoff would write, and returns the printed figures. Each
+# setting is simulated once and kept for the tests that read it.
 proc run_charge {corner temp bwlim} {
-    global root
-    set channel [open [file join $root benches charge.sp] r]
-    set body [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
-    set deck [join [list "* charge at $corner" {*}[spice::header $corner $temp] \
-        ".param vdd=1.2 bwlim=$bwlim" ".include [file join $root build netlists csa.spice]" $body] \n]
-    set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
-    return [measure::values [spice::run $folder deck $deck]]
+    global root done
+    set key $corner/$temp/$bwlim
+    if {![info exists done($key)]} {
+        set deck [join [list "* charge at $corner" {*}[spice::header $corner $temp] \
+            ".param vdd=1.2 bwlim=$bwlim" ".include [file join $root build netlists csa.spice]" \
+            [spice::body [file join $root benches charge.sp]]] \n]
+        set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
+        set done($key) [measure::values [spice::run $folder deck $deck]]
+    }
+    return $done($key)
 }
 
 # ----------------------------------------------------------------------------

@@ -22,9 +22,7 @@ if {![file readable $netlist]} {
 # Decks
 # ----------------------------------------------------------------------------
 
-set channel [open [file join $root benches charge.sp] r]
-set bench [join [lrange [split [read $channel] \n] 1 end] \n]
-close $channel
+set bench [spice::body [file join $root benches charge.sp]]
 
 # The ToT run is the charge bench at 15000 e- over 1 us, at the 0.5 ns step
 # planned for the tot bench.
