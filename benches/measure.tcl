@@ -4,38 +4,63 @@
 
 package provide elkpixsize::measure 0.1
 
-namespace eval ::measure {}
+namespace eval ::measure {
+    variable twice {printed twice}
+}
 
 # ----------------------------------------------------------------------------
 # Printed values
 # ----------------------------------------------------------------------------
 
-# Lines "name = value" as ngspice's echo and meas print them. A value that
-# is not a number is kept as text, so that require names it instead of the
-# figure passing as absent or zero.
+# A figure line is "name = value" alone, as echo prints it, or followed only
+# by the fields that meas adds (at=, targ= trig=, from= to=). Other lines
+# with an equals sign, such as ngspice's closing "Stack = 0 bytes.", are no
+# figures. A value that is not a number is kept as text, so that require
+# names it instead of the figure passing as absent or zero.
 proc ::measure::values {text} {
+    variable twice
+    set line_form {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(?:\s+(?:at|targ|trig|from|to)\s*=\s*\S+)*\s*$}
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*failed!} $line -> name]} {
-            dict set found [string tolower $name] failed
+            set value failed
+        } elseif {![regexp $line_form $line -> name value]} {
             continue
         }
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
-            continue
+        set name [string tolower $name]
+
+        # A repeated figure keeps a mark with a blank in it, which no
+        # printed value can hold, and require refuses it.
+        if {[dict exists $found $name]} {
+            set value $twice
         }
-        dict set found [string tolower $name] $value
+        dict set found $name $value
     }
     return $found
 }
 
+# A finite decimal with no leading zero before another digit. Tcl's own
+# test would pass INF and NaN, which ngspice prints for an overflowed let,
+# and would read 0x10 as hexadecimal and 007 as octal.
+proc ::measure::figure {value} {
+    if {![regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs([scan $value %g]) <= 1.7976931348623157e308}]
+}
+
 proc ::measure::require {values names} {
+    variable twice
     set result {}
     foreach name $names {
         if {![dict exists $values $name]} {
             error "measure: $name is missing"
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value]} {
+        if {$value eq $twice} {
+            error "measure: $name is printed twice"
+        }
+        if {![figure $value]} {
             error "measure: $name is not a number: $value"
         }
         lappend result $value

@@ -6,14 +6,18 @@ package provide elkpixsize::spice 0.1
 
 namespace eval ::spice {
     variable capacitors {tt typ ss wcs ff bcs}
+    variable kit_root   /opt/pdk
 }
 
+# An unset or empty PDK_ROOT falls back to the kit root the Makefile names.
 proc ::spice::models {} {
     global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "spice: PDK_ROOT is not set"
+    variable kit_root
+    set root $kit_root
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne {}} {
+        set root $env(PDK_ROOT)
     }
-    set folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set folder [file join $root ihp-sg13g2 libs.tech ngspice]
     if {![file isdirectory $folder]} {
         error "spice: kit models are missing at $folder"
     }

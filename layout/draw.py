@@ -2,7 +2,10 @@
 # draw.py    Devices, straps, channel routing and guard rings
 # ----------------------------------------------------------------------------
 
-import csv
+import math
+import os
+import re
+from decimal import Decimal
 
 import pya
 
@@ -64,6 +67,7 @@ FINGER_MIN_CLEAN  = 300
 FINGER_GRID       = 10
 
 MOS_PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+MIM_PCELLS = {"cap_cmim": "cmim"}
 
 
 def snap(value):
@@ -79,18 +83,130 @@ def length_text(micron):
 # Size table
 # ----------------------------------------------------------------------------
 
+COLUMNS          = ["instance", "model", "w_um", "l_um", "fingers", "finger_w_um", "count"]
+DECIMALS         = ["w_um", "l_um", "finger_w_um"]
+WHOLES           = ["fingers", "count"]
+RESOLUTION       = 0.0001
+FINGER_TOLERANCE = 1e-3
+
+WORD    = re.compile(r"[A-Za-z0-9_]+")
+DECIMAL = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+WHOLE   = re.compile(r"[0-9]+")
+BLANK   = " \t\n\r\v\f\0"
+
+
+def tcl_number(value):
+    """A float as Tcl prints a double, so that messages match the Tcl reader's."""
+    sign, digits, exponent = Decimal(repr(value)).as_tuple()
+    text = "".join(map(str, digits)).rstrip("0") or "0"
+    power = len(digits) - 1 + exponent
+    lead = "-" if sign else ""
+    if power < -4 or power > 16:
+        mantissa = text[0] + ("." + text[1:] if len(text) > 1 else "")
+        return f"{lead}{mantissa}e{'+' if power > 0 else '-'}{abs(power)}"
+    if power < 0:
+        return f"{lead}0.{'0' * (-power - 1)}{text}"
+    whole, part = text[:power + 1].ljust(power + 1, "0"), text[power + 1:]
+    return f"{lead}{whole}.{part or '0'}"
+
+
+def tcl_round(value):
+    """Nearest whole number, halves away from zero as in Tcl's round()."""
+    whole = math.floor(value)
+    return whole + 1 if value - whole >= 0.5 else whole
+
+
+def positive_decimal(text):
+    """Positive number in a decimal field, or None."""
+    if not DECIMAL.fullmatch(text):
+        return None
+
+    # A value too large to count in table steps is refused here, since
+    # float() reads 1e999 as inf and no step check can be made on it.
+    value = float(text)
+    if not math.isfinite(value / RESOLUTION) or value <= 0:
+        return None
+    return value
+
+
+def positive_whole(text):
+    """Whole number of at least one, or None."""
+    if not WHOLE.fullmatch(text):
+        return None
+    value = int(text)
+    return value if value >= 1 else None
+
+
+def on_step(value):
+    steps = value / RESOLUTION
+    return value >= RESOLUTION and abs(steps - round(steps)) < 1e-6
+
+
+def drawable(finger_w):
+    """A finger the PCell draws with contacts, judged after rounding to the table's step."""
+    steps = tcl_round(finger_w / RESOLUTION)
+    clean = tcl_round(FINGER_MIN_CLEAN * 0.001 / RESOLUTION)
+    grid = tcl_round(FINGER_GRID * 0.001 / RESOLUTION)
+    return steps >= clean or steps % grid == 0
+
+
 def read_sizes(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    """Rows of a size table by instance, checked as sizer/sizes.tcl checks them."""
+    if not os.access(path, os.R_OK) or os.path.isdir(path):
+        raise ValueError(f"sizes: cannot read size table {path}")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read().strip(BLANK)
+    lines = text.split("\n") if text else []
+
+    # header
+    if not lines or lines[0].strip(BLANK) != ",".join(COLUMNS):
+        raise ValueError(f"sizes: {path} has no header {','.join(COLUMNS)}")
+    if len(lines) < 2:
+        raise ValueError(f"sizes: {path} holds no instance")
+
+    # rows
     sizes = {}
-    for row in rows:
-        sizes[row["instance"]] = {
-            "model":    row["model"],
-            "w":        float(row["w_um"]),
-            "l":        float(row["l_um"]),
-            "fingers":  int(row["fingers"]),
-            "finger_w": float(row["finger_w_um"]),
-            "count":    int(row["count"]),
+    for number, line in enumerate(lines[1:], start=2):
+        line = line.strip(BLANK)
+        fields = line.split(",") if line else []
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"sizes: {path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
+        row = dict(zip(COLUMNS, fields))
+        instance, model = row["instance"], row["model"]
+        where = f"sizes: {path} line {number} ({instance})"
+        if not WORD.fullmatch(instance):
+            raise ValueError(f"sizes: {path} line {number} has a bad instance name: '{instance}'")
+        if instance in sizes:
+            raise ValueError(f"sizes: {path} line {number} sizes {instance} again")
+        if not WORD.fullmatch(model):
+            raise ValueError(f"{where} has a bad model: '{model}'")
+
+        value = {}
+        for column in DECIMALS:
+            value[column] = positive_decimal(row[column])
+            if value[column] is None:
+                raise ValueError(f"{where} has a bad {column}: {row[column]}")
+            if not on_step(value[column]):
+                raise ValueError(f"{where} has {column} {row[column]} um, finer than the table's {RESOLUTION} um")
+        for column in WHOLES:
+            value[column] = positive_whole(row[column])
+            if value[column] is None:
+                raise ValueError(f"{where} has a bad {column}: {row[column]}")
+
+        finger_w = value["finger_w_um"]
+        if abs(value["w_um"] / value["fingers"] - finger_w) > FINGER_TOLERANCE:
+            raise ValueError(f"{where} finger width {tcl_number(finger_w)} is not W over fingers")
+        if not drawable(finger_w):
+            raise ValueError(f"{where} has finger_w_um {row['finger_w_um']} um, under {FINGER_MIN_CLEAN / 1000:g} um "
+                             f"and off the {FINGER_GRID:g} nm grid")
+
+        sizes[instance] = {
+            "model":    model,
+            "w":        value["w_um"],
+            "l":        value["l_um"],
+            "fingers":  value["fingers"],
+            "finger_w": finger_w,
+            "count":    value["count"],
         }
     return sizes
 
@@ -214,9 +330,9 @@ class Transistor:
         self.stub_metal = stub_metal
         self.origin = (0, 0)
         self.instance = None
-        check_finger(name, size["finger_w"])
         if size["model"] not in MOS_PCELLS:
             raise ValueError(f"{name}: no PCell for model {size['model']}")
+        check_finger(name, size["finger_w"])
         kind = MOS_PCELLS[size["model"]]
         fingers, copies, rows = split_rows(size["fingers"], size["count"], rows)
         width_each = size["finger_w"] * fingers
@@ -477,7 +593,9 @@ class Capacitor:
 
     def __init__(self, sheet, name, size):
         self.sheet = sheet
-        device = sheet.pcell("cmim", {"w": length_text(size["w"]), "l": length_text(size["l"])})
+        if size["model"] not in MIM_PCELLS:
+            raise ValueError(f"{name}: no MIM PCell for model {size['model']}")
+        device = sheet.pcell(MIM_PCELLS[size["model"]], {"w": length_text(size["w"]), "l": length_text(size["l"])})
         mim = sheet.shapes_of(device, "MIM").bbox()
         plate = sheet.shapes_of(device, "Metal5").bbox()
         self.cell = sheet.layout.create_cell(f"{sheet.top.name}_{name}")

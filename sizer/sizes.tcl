@@ -5,13 +5,20 @@
 package provide elkpixsize::sizes 0.1
 
 namespace eval ::sizes {
-    variable columns    {instance model w_um l_um fingers finger_w_um count}
-    variable kits       {
+    variable columns      {instance model w_um l_um fingers finger_w_um count}
+    variable kits         {
         ihp-sg13g2 {sg13_lv_nmos sg13_lv_pmos cap_cmim rppd}
     }
-    variable resolution 0.0001
-    variable table      {}
-    variable cellname   {}
+    variable kinds        {
+        mos {sg13_lv_nmos sg13_lv_pmos}
+        cap {cap_cmim}
+        res {rppd}
+    }
+    variable resolution   0.0001
+    variable finger_clean 0.3
+    variable finger_grid  0.01
+    variable table        {}
+    variable cellname     {}
 }
 
 # ----------------------------------------------------------------------------
@@ -19,12 +26,17 @@ namespace eval ::sizes {
 # ----------------------------------------------------------------------------
 
 # Numbers are converted with scan, never handed to expr as written, because
-# Tcl reads a whole number with a leading zero as octal (010 is 8).
+# Tcl reads a whole number with a leading zero as octal (010 is 8). A value
+# too large to count in table steps, such as 1e305 or 1e999, is refused.
 proc ::sizes::decimal {value} {
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         return {}
     }
-    return [scan $value %g]
+    set number [scan $value %g]
+    if {abs($number / $::sizes::resolution) > 1.7976931348623157e308} {
+        return {}
+    }
+    return $number
 }
 
 proc ::sizes::whole {value} {
@@ -38,6 +50,31 @@ proc ::sizes::word {value} {
     return [regexp {^[A-Za-z0-9_]+$} $value]
 }
 
+# A size the table can hold is a whole number of its 0.0001 um steps.
+proc ::sizes::on_step {number} {
+    variable resolution
+    set steps [expr {$number / $resolution}]
+    return [expr {$number >= $resolution && abs($steps - round($steps)) < 1e-6}]
+}
+
+# The kit's PCells draw a finger under 0.3 um only on the 10 nm grid. The
+# width is rounded to the table's step first, so that a quotient such as
+# 0.87 / 3 counts as the 0.29 um it is written as.
+proc ::sizes::drawable {fingerw} {
+    variable resolution
+    variable finger_clean
+    variable finger_grid
+    set steps [expr {round($fingerw / $resolution)}]
+    return [expr {$steps >= round($finger_clean / $resolution)
+        || $steps % round($finger_grid / $resolution) == 0}]
+}
+
+proc ::sizes::finger_rule {} {
+    variable finger_clean
+    variable finger_grid
+    return "under $finger_clean um and off the [format %g [expr {$finger_grid * 1000}]] nm grid"
+}
+
 # ----------------------------------------------------------------------------
 # Design file commands
 # ----------------------------------------------------------------------------
@@ -45,6 +82,9 @@ proc ::sizes::word {value} {
 proc ::sizes::cell {name} {
     variable table
     variable cellname
+    if {$cellname ne {}} {
+        error "sizes: cell $name is a second cell line after cell $cellname, and a design file sizes one cell"
+    }
     if {![word $name]} {
         error "sizes: cell name '$name' is not a word"
     }
@@ -69,7 +109,7 @@ proc ::sizes::add {instance model w l fingers count} {
         if {$number eq {} || $number <= 0} {
             error "sizes: instance $instance has no valid $what ($value)"
         }
-        if {$number < $resolution} {
+        if {![on_step $number]} {
             error "sizes: instance $instance has $what $value um, finer than the table's $resolution um"
         }
         set size($what) $number
@@ -85,8 +125,19 @@ proc ::sizes::add {instance model w l fingers count} {
     if {$fingerw < $resolution} {
         error "sizes: instance $instance has a finger width of $fingerw um, finer than the table's $resolution um"
     }
+    if {![drawable $fingerw]} {
+        error "sizes: instance $instance has a finger width of [format_number $fingerw] um, [finger_rule]"
+    }
     dict set table $instance [dict create model $model w_um $size(W) l_um $size(L) \
         fingers $size(fingers) finger_w_um $fingerw count $size(count)]
+}
+
+proc ::sizes::kind {line instance model} {
+    variable kinds
+    set models [dict get $kinds $line]
+    if {$model ni $models} {
+        error "sizes: instance $instance on a $line line takes [join $models { or }], not $model"
+    }
 }
 
 proc ::sizes::mos {instance args} {
@@ -94,6 +145,7 @@ proc ::sizes::mos {instance args} {
         error "sizes: instance $instance has no size (mos NAME MODEL W L FINGERS ?COUNT?)"
     }
     lassign $args model w l fingers count
+    kind mos $instance $model
     if {$count eq {}} {
         set count 1
     }
@@ -105,6 +157,7 @@ proc ::sizes::cap {instance args} {
         error "sizes: instance $instance has no size (cap NAME MODEL W L ?COUNT?)"
     }
     lassign $args model w l count
+    kind cap $instance $model
     if {$count eq {}} {
         set count 1
     }
@@ -116,6 +169,7 @@ proc ::sizes::res {instance args} {
         error "sizes: instance $instance has no size (res NAME MODEL W L ?COUNT?)"
     }
     lassign $args model w l count
+    kind res $instance $model
     if {$count eq {}} {
         set count 1
     }
@@ -129,7 +183,7 @@ proc ::sizes::load_design {path} {
     variable cellname
     set table    {}
     set cellname {}
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "sizes: cannot read design file $path"
     }
     if {[catch {namespace eval ::sizes [list source $path]} message options]} {
@@ -180,7 +234,8 @@ proc ::sizes::write {path} {
 
 proc ::sizes::read {path} {
     variable columns
-    if {![file readable $path]} {
+    variable resolution
+    if {![file isfile $path] || ![file readable $path]} {
         error "sizes: cannot read size table $path"
     }
     set channel [open $path r]
@@ -217,6 +272,9 @@ proc ::sizes::read {path} {
             if {$size($what) eq {} || $size($what) <= 0} {
                 error "sizes: $path line $number ($instance) has a bad $what: $value"
             }
+            if {![on_step $size($what)]} {
+                error "sizes: $path line $number ($instance) has $what $value um, finer than the table's $resolution um"
+            }
         }
         foreach what {fingers count} index {4 6} {
             set value [lindex $fields $index]
@@ -227,6 +285,9 @@ proc ::sizes::read {path} {
         }
         if {abs($size(w_um) / $size(fingers) - $size(finger_w_um)) > 1e-3} {
             error "sizes: $path line $number ($instance) finger width $size(finger_w_um) is not W over fingers"
+        }
+        if {![drawable $size(finger_w_um)]} {
+            error "sizes: $path line $number ($instance) has finger_w_um [lindex $fields 5] um, [finger_rule]"
         }
         dict set result $instance [dict create model $model w_um $size(w_um) \
             l_um $size(l_um) fingers $size(fingers) finger_w_um $size(finger_w_um) \
@@ -256,9 +317,10 @@ proc ::sizes::parameters {row} {
     }
 }
 
-# A template line holds {{NAME}} where the model and sizes of instance NAME
-# go. An instance with a count above one is written that many times, with
-# _1, _2 ... after its name, because ngspice can drop m= on a subcircuit.
+# A template line ends in {{NAME}}, where the model and sizes of instance
+# NAME go. An instance with a count above one is written that many times,
+# with _1, _2 ... after its name, because ngspice can drop m= on a
+# subcircuit. For the same reason a template line may not add m= itself.
 proc ::sizes::fill {template table kit} {
     set models [kit_models $kit]
     set used {}
@@ -279,6 +341,12 @@ proc ::sizes::fill {template table kit} {
         }
         if {[string match *\{\{* $before] || [string match *\{\{* $after]} {
             error "sizes: template line $number holds more than one placeholder: $line"
+        }
+        if {[regexp -nocase {(^|\s)m\s*=} $after]} {
+            error "sizes: template line $number gives instance $instance an m= multiplier: $line"
+        }
+        if {[string trim $after] ne {}} {
+            error "sizes: template line $number has words after its placeholder: $line"
         }
         if {![dict exists $table $instance]} {
             error "sizes: instance $instance has no size (template line $number)"

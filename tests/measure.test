@@ -30,13 +30,132 @@ test values-garbled {a figure printed without a number fails} -body {
 } -returnCodes error -result {measure: swing_bw0_2000 is not a number: }
 
 test values-failed-measure {a failed measure fails, not a zero} -body {
-    set text "rising = 1e-9\n meas tran rising when v(out)=0.45 rise=1 failed!\n"
+    set text " meas tran rising when v(out)=0.45 rise=1 failed!\n"
     measure::require [measure::values $text] rising
 } -returnCodes error -result {measure: rising is not a number: failed}
 
 test values-empty {an empty log fails} -body {
     measure::require [measure::values ""] peak
 } -returnCodes error -result {measure: peak is missing}
+
+# ----------------------------------------------------------------------------
+# Figure form
+# ----------------------------------------------------------------------------
+
+test values-infinite {INF from an overflowed let fails} -body {
+    measure::require [measure::values "gain = INF\n"] gain
+} -returnCodes error -result {measure: gain is not a number: INF}
+
+test values-negative-infinite {-INF fails} -body {
+    measure::require [measure::values "gain = -INF\n"] gain
+} -returnCodes error -result {measure: gain is not a number: -INF}
+
+test values-not-a-number {NaN fails} -body {
+    measure::require [measure::values "gain = NaN\n"] gain
+} -returnCodes error -result {measure: gain is not a number: NaN}
+
+test values-overflow {1e999 is past the largest double and fails} -body {
+    measure::require [measure::values "gain = 1e999\n"] gain
+} -returnCodes error -result {measure: gain is not a number: 1e999}
+
+test values-hexadecimal {0x10 fails} -body {
+    measure::require [measure::values "gain = 0x10\n"] gain
+} -returnCodes error -result {measure: gain is not a number: 0x10}
+
+test values-leading-zero {007 fails} -body {
+    measure::require [measure::values "gain = 007\n"] gain
+} -returnCodes error -result {measure: gain is not a number: 007}
+
+test values-leading-zero-point {07.5 fails} -body {
+    measure::require [measure::values "gain = 07.5\n"] gain
+} -returnCodes error -result {measure: gain is not a number: 07.5}
+
+test values-ngspice-forms {values as ngspice and the benches print them pass} -body {
+    set text [join {
+        "peak                =  4.903141e-01 at=  2.862400e-08"
+        "tot_bw1_2000 = 9.59151E-08"
+        "gain_mv_per_ke      =  2.27162e+01"
+        "zero = 0"
+        "half = 0.5"
+        "below = -0.5"
+        "bare = .5"
+    } \n]
+    measure::require [measure::values $text] {peak tot_bw1_2000 gain_mv_per_ke zero half below bare}
+} -result {4.903141e-01 9.59151E-08 2.27162e+01 0 0.5 -0.5 .5}
+
+# ----------------------------------------------------------------------------
+# Figures printed twice
+# ----------------------------------------------------------------------------
+
+test values-twice-failed-last {a number then a failed measure fails} -body {
+    set text "rising = 1e-9\n meas tran rising when v(out)=0.45 rise=1 failed!\n"
+    measure::require [measure::values $text] rising
+} -returnCodes error -result {measure: rising is printed twice}
+
+test values-twice-failed-first {a failed measure then a number fails} -body {
+    set text " meas tran rising when v(out)=0.45 rise=1 failed!\nrising = 1e-9\n"
+    measure::require [measure::values $text] rising
+} -returnCodes error -result {measure: rising is printed twice}
+
+test values-twice-numbers {two numbers for one figure fail} -body {
+    measure::require [measure::values "rising = 1e-9\nRising = 2e-9\n"] rising
+} -returnCodes error -result {measure: rising is printed twice}
+
+test values-twice-other {a repeated figure leaves the others readable} -body {
+    measure::require [measure::values "peak = 0.5\npeak = 0.6\nswing = 0.1\n"] swing
+} -result 0.1
+
+# ----------------------------------------------------------------------------
+# Figure lines
+# ----------------------------------------------------------------------------
+
+# The tail of a charge bench log, ending in ngspice's memory statistics.
+set log_tail {
+  Measurements for Transient Analysis
+
+baseline_v          =  3.991217e-01
+peak                =  4.432011e-01 at=  4.432160e-08
+gain_mv_per_ke      =  2.20397e+01
+
+
+Total analysis time (seconds) = 0.460956
+
+Total elapsed time (seconds) = 0.670 
+
+Total DRAM available = 24101.316 MB.
+DRAM currently available = 22705.957 MB.
+Maximum ngspice program size =   26.867 MB.
+Current ngspice program size =   19.605 MB.
+
+Shared ngspice pages =    9.887 MB.
+Text (code) pages =    6.340 MB.
+Stack = 0 bytes.
+Library pages =   10.004 MB.
+}
+
+test values-log-statistics {ngspice's Stack line is no figure} -body {
+    measure::require [measure::values $log_tail] stack
+} -returnCodes error -result {measure: stack is missing}
+
+test values-log-figures {the figures of a log tail are read} -body {
+    measure::require [measure::values $log_tail] {baseline_v peak gain_mv_per_ke}
+} -result {3.991217e-01 4.432011e-01 2.20397e+01}
+
+test values-echo-stack {a stack figure printed by echo is read} -body {
+    measure::require [measure::values "stack = 3\n"] stack
+} -result 3
+
+test values-meas-fields {trig, targ, from and to fields follow a figure} -body {
+    set text [join {
+        "delay               =  6.000000e-09 targ=  7.500000e-09 trig=  1.500000e-09"
+        "level               =  6.703911e-01 from=  1.000000e-09 to=  1.005000e-08"
+    } \n]
+    measure::require [measure::values $text] {delay level}
+} -result {6.000000e-09 6.703911e-01}
+
+test values-trailing-words {a line with words after its value is no figure} -body {
+    measure::require [measure::values "gain = 22 mV per ke\n"] gain
+} -returnCodes error -result {measure: gain is missing}
 
 # ----------------------------------------------------------------------------
 # Fit

@@ -82,11 +82,11 @@ test sizes-1.5 {a width of zero fails naming the instance} -body {
     ::sizes::load_design [case design_zero_width.tcl]
 } -returnCodes error -match glob -result {*instance M1 has no valid W (0)}
 
-test sizes-1.6 {the least width the table holds passes} -body {
+test sizes-1.6 {a width on the table's finest step passes} -body {
     dict get [::sizes::load_design [case design_least_width.tcl]] M1 w_um
-} -result 0.0001
+} -result 0.3001
 
-test sizes-1.7 {a width finer than the table holds fails} -body {
+test sizes-1.7 {a width under the table's least step fails} -body {
     ::sizes::load_design [case design_fine_width.tcl]
 } -returnCodes error -match glob -result {*instance M1 has W 0.00009 um, finer than*}
 
@@ -102,6 +102,49 @@ test sizes-1.10 {a count and fingers are carried into the table} -body {
     set row [dict get [::sizes::load_design [case design_sizes.tcl]] MP]
     list [dict get $row fingers] [dict get $row count]
 } -result {3 3}
+
+test sizes-1.11 {a width between two table steps fails} -body {
+    ::sizes::load_design [case design_fine_step.tcl]
+} -returnCodes error -match glob -result {*instance M1 has W 0.30005 um, finer than the table's 0.0001 um}
+
+# The kit's PCells draw a finger under 0.3 um only on the 10 nm grid. The
+# 0.29 um finger is 0.87 um over three, which a plain remainder would judge
+# a hair off the grid.
+test sizes-1.12 {a 0.29 um finger passes} -body {
+    ::sizes::format_number [dict get [::sizes::load_design [case design_finger_290nm.tcl]] M1 finger_w_um]
+} -result 0.29
+
+test sizes-1.13 {a 0.295 um finger fails} -body {
+    ::sizes::load_design [case design_finger_295nm.tcl]
+} -returnCodes error -match glob -result {*instance M1 has a finger width of 0.295 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-1.14 {a 0.3 um finger passes} -body {
+    dict get [::sizes::load_design [case design_finger_300nm.tcl]] M1 finger_w_um
+} -result 0.3
+
+test sizes-1.15 {a 0.255 um finger fails} -body {
+    ::sizes::load_design [case design_finger_255nm.tcl]
+} -returnCodes error -match glob -result {*instance M1 has a finger width of 0.255 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-1.16 {a resistor 0.255 um wide fails as one finger} -body {
+    ::sizes::load_design [case design_resistor_255nm.tcl]
+} -returnCodes error -match glob -result {*instance RB has a finger width of 0.255 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-1.17 {a MIM model on a mos line fails naming it} -body {
+    ::sizes::load_design [case design_mim_on_mos.tcl]
+} -returnCodes error -match glob -result {*line 8: sizes: instance CX on a mos line takes sg13_lv_nmos or sg13_lv_pmos, not cap_cmim}
+
+test sizes-1.18 {a transistor model on a cap line fails naming it} -body {
+    ::sizes::load_design [case design_mos_on_cap.tcl]
+} -returnCodes error -match glob -result {*line 8: sizes: instance MX on a cap line takes cap_cmim, not sg13_lv_nmos}
+
+test sizes-1.19 {a second cell line fails naming it} -body {
+    ::sizes::load_design [case design_two_cells.tcl]
+} -returnCodes error -match glob -result {*design_two_cells.tcl line 9: sizes: cell second is a second cell line after cell first, *}
+
+test sizes-1.20 {a folder in place of a design file fails naming it} -body {
+    ::sizes::load_design $cases
+} -returnCodes error -match glob -result {sizes: cannot read design file *cases}
 
 # ----------------------------------------------------------------------------
 # Size table reader
@@ -140,9 +183,9 @@ test sizes-2.8 {a width of zero fails} -body {
     ::sizes::read [case table_zero_width.csv]
 } -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: 0}
 
-test sizes-2.9 {the least positive width of the table passes} -body {
+test sizes-2.9 {a width on the table's finest step passes} -body {
     dict get [::sizes::read [case table_least_width.csv]] M2 w_um
-} -result 0.0001
+} -result 0.3001
 
 test sizes-2.10 {a negative width fails} -body {
     ::sizes::read [case table_negative_width.csv]
@@ -184,6 +227,62 @@ test sizes-2.18 {numbers with a leading zero read as decimal} -body {
 test sizes-2.19 {a missing table fails naming it} -body {
     ::sizes::read [case table_absent.csv]
 } -returnCodes error -match glob -result {*cannot read size table *table_absent.csv}
+
+test sizes-2.20 {a finger width 1.1 nm under W over fingers fails} -body {
+    ::sizes::read [case table_finger_off_low.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) finger width 1.9989 is not W over fingers}
+
+test sizes-2.21 {a finger width 0.9 nm under W over fingers passes} -body {
+    dict get [::sizes::read [case table_finger_near_low.csv]] M2 finger_w_um
+} -result 1.9991
+
+test sizes-2.22 {a width under the table's least step fails} -body {
+    ::sizes::read [case table_fine_width.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has w_um 0.00009 um, finer than the table's 0.0001 um}
+
+test sizes-2.23 {a width between two table steps fails} -body {
+    ::sizes::read [case table_fine_step.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has w_um 0.30005 um, finer than the table's 0.0001 um}
+
+test sizes-2.24 {a length between two table steps fails} -body {
+    ::sizes::read [case table_fine_length.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has l_um 0.13005 um, finer than the table's 0.0001 um}
+
+test sizes-2.25 {a finger width between two table steps fails} -body {
+    ::sizes::read [case table_fine_finger.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has finger_w_um 2.00005 um, finer than the table's 0.0001 um}
+
+test sizes-2.26 {a 0.29 um finger passes} -body {
+    dict get [::sizes::read [case table_finger_290nm.csv]] M2 finger_w_um
+} -result 0.29
+
+test sizes-2.27 {a 0.295 um finger fails} -body {
+    ::sizes::read [case table_finger_295nm.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has finger_w_um 0.295 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-2.28 {a 0.3 um finger passes} -body {
+    dict get [::sizes::read [case table_finger_300nm.csv]] M2 finger_w_um
+} -result 0.3
+
+test sizes-2.29 {a 0.255 um finger fails} -body {
+    ::sizes::read [case table_finger_255nm.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has finger_w_um 0.255 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-2.30 {a capacitor 0.255 um wide fails as one finger} -body {
+    ::sizes::read [case table_capacitor_255nm.csv]
+} -returnCodes error -match glob -result {*line 3 (CF) has finger_w_um 0.255 um, under 0.3 um and off the 10 nm grid}
+
+test sizes-2.31 {a width past the largest double fails} -body {
+    ::sizes::read [case table_infinite_width.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: 1e999}
+
+test sizes-2.32 {a width too large to count in table steps fails as bad} -body {
+    ::sizes::read [case table_huge_width.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has a bad w_um: 1e305}
+
+test sizes-2.33 {a folder in place of a table fails naming it} -body {
+    ::sizes::read $cases
+} -returnCodes error -match glob -result {sizes: cannot read size table *cases}
 
 # ----------------------------------------------------------------------------
 # Kit and template
@@ -251,6 +350,18 @@ test sizes-3.11 {lines without a placeholder are kept as written} -body {
     }
     list [expr {[llength $netlist] - [llength $template]}] $changed
 } -result {0 {}}
+
+test sizes-3.12 {m= after a placeholder fails naming the instance and line} -body {
+    fill_case template_multiplier.spice table_good.csv
+} -returnCodes error -match glob -result {*template line 6 gives instance M1 an m= multiplier*}
+
+test sizes-3.13 {M = with spaces after a placeholder fails too} -body {
+    fill_case template_multiplier_spaced.spice table_good.csv
+} -returnCodes error -match glob -result {*template line 7 gives instance M2 an m= multiplier*}
+
+test sizes-3.14 {a placeholder with nodes after it fails naming the line} -body {
+    fill_case template_inner.spice table_good.csv
+} -returnCodes error -match glob -result {*template line 6 has words after its placeholder*}
 
 # ----------------------------------------------------------------------------
 # Round trip

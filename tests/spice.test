@@ -29,19 +29,31 @@ test header-unknown-corner {an unknown corner fails with its name} -body {
     spice::header sf 27
 } -returnCodes error -result {spice: unknown corner sf (tt, ss or ff)}
 
-test header-no-kit {a missing PDK_ROOT fails} -body {
-    set saved $env(PDK_ROOT)
-    unset env(PDK_ROOT)
-    catch {spice::header tt 27} message
-    set env(PDK_ROOT) $saved
-    set message
-} -result {spice: PDK_ROOT is not set}
+# Runs the header with PDK_ROOT set to the one value given, or unset when
+# none is given, and puts the caller's PDK_ROOT back.
+proc header_under {args} {
+    global env
+    set saved [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+    if {[llength $args] == 1} {
+        set env(PDK_ROOT) [lindex $args 0]
+    }
+    set status [catch {spice::header tt 27} result]
+    unset -nocomplain env(PDK_ROOT)
+    array set env $saved
+    return -code $status $result
+}
+
+test header-no-kit {an unset PDK_ROOT takes the kit under /opt/pdk} -body {
+    lindex [header_under] 0
+} -result ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+
+test header-empty-kit-root {an empty PDK_ROOT takes the kit under /opt/pdk} -body {
+    lindex [header_under {}] 0
+} -result ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
 
 test header-wrong-kit-folder {a PDK_ROOT without the kit fails} -body {
-    set saved $env(PDK_ROOT)
-    set env(PDK_ROOT) [file join $root tests cases nokit]
-    catch {spice::header tt 27} message
-    set env(PDK_ROOT) $saved
+    catch {header_under [file join $root tests cases nokit]} message
     string match {spice: kit models are missing at *nokit*} $message
 } -result 1
 
@@ -60,6 +72,14 @@ test run-error {a deck that ngspice rejects fails} -body {
     set deck "* broken\nx1 a 0 nosuchcell\n.op\n.end"
     catch {spice::run $scratch broken $deck} message
     string match {spice: *} $message
+} -result 1
+
+# ngspice prints an error line for an undefined vector or variable in the
+# control block and still exits 0.
+test run-error-line {a control block that reads an undefined vector fails} -body {
+    set deck "* undefined\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nlet doubled = nosuchvector * 2\necho \"doubled = \$&doubled\"\n.endc\n.end"
+    catch {spice::run $scratch undefined $deck} message
+    string match {spice: *undefined.sp: Error: *} $message
 } -result 1
 
 test run-kit-device {a kit transistor simulates with the start-up file} -body {

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
-# design_least_width.tcl    The least width the table holds
+# design_least_width.tcl    A width on the table's finest step
 # ----------------------------------------------------------------------------
 
 cell leastwidth
 
-mos  M1        sg13_lv_nmos   0.0001   1.0    1
+mos  M1        sg13_lv_nmos   0.3001   1.0    1
