@@ -13,7 +13,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 SIZER    := sizer/sizes.tcl
 
-.PHONY: all sizes netlists layouts signoff test behavioural budget views clean
+.PHONY: all sizes netlists layouts signoff test behavioural budget crossings bwlim-step views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -59,6 +59,16 @@ budget: $(NETLISTS) $(LAYOUTS)
 	signoff extract signoff/pixel.toml csa
 	tclsh benches/timing/budget.tcl build/extracted/csa.spice build/budget
 
+# signoff ends a study that misses a row with exit 1, which is a finding to
+# report and no broken run. The report fails on any figure that is missing.
+crossings: $(NETLISTS) $(LAYOUTS)
+	signoff run benches/crossings/crossings.toml || test $$? -eq 1
+	tclsh benches/crossings/report.tcl build/signoff/crossings doc/crossings.rst
+
+bwlim-step: $(NETLISTS) $(LAYOUTS)
+	signoff extract signoff/pixel.toml csa
+	tclsh benches/study/bwlim_step.tcl build/extracted/csa.spice tt 27 build/study/bwlim_step
+
 build/behavioural/%/report.txt: benches/behavioural/csa_behavioural.sp benches/behavioural/run.tcl benches/measure.tcl
 	tclsh benches/behavioural/run.tcl $(firstword $(subst _, ,$*)) $(lastword $(subst _, ,$*)) $(@D)
 
@@ -73,11 +83,13 @@ build/netlists/%.spice: netlists/%.spice build/sizes/%.csv $(SIZER) sizer/fill_n
 	tclsh sizer/fill_netlist.tcl $(KIT) netlists/$*.spice build/sizes/$*.csv $@
 
 # A script that ends without writing its output still exits 0, so the old
-# layout is removed first and a missing or empty one fails here.
+# layout is removed first and a missing or empty one fails here. The kit's
+# PCell library writes and deletes a fixed file in TMPDIR as it starts, so
+# each layout run gets a folder of its own, or two runs at once can lose it.
 build/gds/%.gds: layout/%.py layout/draw.py build/sizes/%.csv
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) build/tmp/$*
 	rm -f $@
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd sizes=build/sizes/$*.csv -rd output=$@
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd sizes=build/sizes/$*.csv -rd output=$@
 	@test -s $@ || { echo "make: layout/$*.py wrote no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------

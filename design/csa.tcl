@@ -22,3 +22,6 @@ mos  MSP       sg13_lv_pmos   0.3    0.13   1
 cap  CBW       cap_cmim       3.1    3.1
 mos  MIN       sg13_lv_nmos   0.3    0.13   1
 mos  MIP       sg13_lv_pmos   0.3    0.13   1
+
+# C_BW hold while BWLIM is low
+mos  MH        sg13_lv_nmos   0.3    0.13   1

@@ -9,25 +9,26 @@ Run-time budget
 1 Measured runs
 ===============
 
-``make budget`` extracts ``csa`` with ``signoff extract`` and times two
-single-thread ngspice runs on that netlist at tt, 27 C with BWLIM set. The
-charge run is ``benches/charge.sp`` as signoff runs it (200 ns at a 0.1 ns
-step). The ToT run is the same deck at 15000 e- over 1 us at a 0.5 ns step,
-the step planned for the tot bench. Three repeats on an 8-core machine with
-nothing else running gave the times below.
+``make budget`` extracts ``csa`` with ``signoff extract`` (Magic, R/C) and
+times two single-thread ngspice runs on that netlist at tt, 27 C with BWLIM
+set. The charge run is ``benches/charge.sp`` as signoff runs it (200 ns at a
+0.1 ns step). The ToT run is the same deck at 15000 e- over 1 us at a 0.5 ns
+step, the step planned for the tot bench. Three repeats on an 8-core machine
+with nothing else running gave the times below.
 
 ==========  =====================  ===============  ==============
 Run         Simulated              Wall time (s)    Output swing
 ==========  =====================  ===============  ==============
-charge      200 ns, 0.1 ns step    0.57 to 0.75     39.7 mV
-tot point   1 us, 0.5 ns step      0.85 to 1.22     345 mV
+charge      200 ns, 0.1 ns step    0.78 to 0.79     39.4 mV
+tot point   1 us, 0.5 ns step      0.79 to 0.81     344 mV
 ==========  =====================  ===============  ==============
 
-Both runs hold the extracted CSA and the replica of the charge bench, 12
-transistors and 2 MIM capacitors each with 41 wiring capacitors, plus the
-bench's two bias transistors. The whole signoff run of this issue (DRC,
-LVS, extraction, 12 charge runs and the Cf fault's 12 more) took 13 s of
-wall time in a fresh clone (``time make``).
+Both runs hold the extracted CSA twice, as the channel and as the replica
+of the charge bench, each with 45.6 fF of wiring capacitance and 81 wiring
+resistors, plus the bench's two bias transistors. The whole signoff run of
+this revision (DRC, LVS, extraction, 12 charge and 12 headroom runs, and the
+two Cf faults' 24 charge runs) took SIGNOFF_SECONDS s of wall time in a fresh
+clone (``time make``).
 
 2 Planned runs
 ==============

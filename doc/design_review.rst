@@ -254,3 +254,123 @@ The case held for the plan and is worse than its estimate. CL loses 1.7 to
 2.7 times the case's charge during the step and 2.5 to 3.5 times at its
 deepest, and recovers over hundreds of microseconds at best. The OTA-side tie
 blocks it.
+
+4 Findings on the built CSA
+===========================
+
+The first review of the built CSA ran the extracted cell at the corner
+crossings, under mismatch, through .noise and with bad inputs to the
+project's readers. Its findings M1 to M8 are listed below with the part
+that covers each. "Part 2" is the sizing of the CSA and its leakage loop by
+requests, "part 3" the pre-comparator, trim DAC and pixel top, and "part 4"
+the ToT, walk and noise benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Direction
+     - Covered by
+   * - M1
+     - high
+     - The baseline spreads 5.3 to 6.0 mV rms from the CSA alone, with an
+       input device of 0.7 um x 0.5 um.
+     - A larger input device, sized for matching and 1/f noise as well as
+       gm.
+     - Open: part 2, with the 40-sample fixed-seed run of the resized CSA.
+       The row plan:part:csa_sizing of signoff/pending keeps it.
+   * - M2
+     - high
+     - IF follows MF's VGS, VF less IN, and IN follows the input device's
+       threshold, so the ToT slope spreads with it.
+     - Report the ToT slope spread, reduce the input device's mismatch and
+       weigh a discharge that does not follow it.
+     - Open: part 2, ToT slope spread at 15000 e- at most 10 % rms.
+   * - M3
+     - medium
+     - A 15000 e- signal comes 29 mV under the load's knee at ss, -20 C,
+       not the 60 mV scaled from the 2000 e- gain.
+     - More room above the output at 15000 e-, shown at the crossings.
+     - The headroom bench, benches/headroom.sp, as the project's row
+       csa_headroom at every corner, temperature and BWLIM setting, and in
+       make crossings. It measures 27.2 mV at ss, -20 C and 4 mV at ss,
+       -20 C with bcs passives, so the row stands in signoff/pending until
+       part 2 resizes the CSA.
+   * - M4
+     - medium
+     - More than half of the effective feedback is parasitic, so the drawn
+       CF doubled was expected to survive the charge_gain row.
+     - Keep that fault as written and weigh a narrower upper device.
+     - The fault drawn_cf_doubled of signoff/pixel.toml, beside
+       effective_cf_doubled. On the R/C extraction it gives 14.98 to 17.30
+       mV/ke- and is caught at 1 of 12 points, by 0.025 mV/ke-. The
+       narrower upper device is weighed in part 2.
+   * - M5
+     - high
+     - With BWLIM low the C_BW node floats, the operating point needs the
+       transient fallback and breaks KCL at ss, -20 C.
+     - Hold the node at a defined voltage while the switch is open.
+     - Fixed: MH holds the plate at VSS. The charge bench converges by
+       gmin stepping at all 12 points, and signoff's note is gone. The step
+       on OUT is measured by make bwlim-step (doc/csa.rst section 10).
+   * - M6
+     - high
+     - MF sits at VDS near zero, so a standing current at IN moves the ToT
+       by +31 % and -19 % for plus and minus 1 nA.
+     - The OTA compares OUT with IN, with an input offset of at most 1 mV
+       rms.
+     - Open: part 2, the leakage loop.
+   * - M7
+     - medium
+     - 0.5 fC injected onto OUT gives 20 mV for 1.2 ns, above the 17.6 mV
+       between the baseline and an 800 e- threshold.
+     - Measure the pre-comparator's injection at every corner, and add
+       hysteresis to the comparator if needed.
+     - Open: part 3, the pre-comparator's injection, and the kickback
+       bench.
+   * - M8
+     - medium
+     - The CSA alone gives 74 to 94 e- of ENC, and the loop and 10 nA of
+       leakage would take the worst case to 100 to 117 e-.
+     - The noise bench uses the channel's own shaping, and the load is
+       sized for lower noise.
+     - Open: part 4, the noise bench, and part 2, the load.
+
+5 Findings on the revised plan
+==============================
+
+The review of the revised plan gave R11 to R13. Each is open with the part
+that builds its block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - high
+     - The OTA's pair couples OUT into IN through its common source and cut
+       a model's gain from 21.9 to 7.3 mV/ke-.
+     - Hold OUT's side of the OTA still with a low-pass of at least 50 us
+       and at most about 100 MOhm, and count the IN-side capacitance.
+     - Open: part 2, the behavioural deck with the OTA and the charge, tot
+       and noise benches on the pixel with the loop.
+   * - R12
+     - high
+     - With OUT held at IN the gain aim and the 100 mV headroom rule cannot
+       both hold.
+     - At least 120 mV more room, from a lower input VGS or a higher knee.
+     - The row csa_headroom (M3). Open: part 2.
+   * - R13
+     - medium
+     - A 1 kHz loop needs about 31 RL devices, but a hit's effect on the
+       loop is mild.
+     - Accept the loop by a two-hit transient, second ToT within 2 %.
+     - Open: part 2, the two-hit transient at ff, 27 C and 10 nA.

@@ -26,6 +26,7 @@ PMOS_ROW  = [("MIP",    "down", "BWLIM",   "VDDA", "BWLIMB", ("gate", "near"),  
              ("MP",     "down", "VBP_CSA", "VDDA", "OUT",    ("gate", "near"),          200,     200)]
 
 NMOS_ROW  = [("MIN",    "up",   "BWLIM",   "VSS",  "BWLIMB", ("far", "gate", "near"),  200,     200),
+             ("MH",     "up",   "BWLIMB",  "VSS",  "BW",     ("far", "gate", "near"),  200,     200),
              ("MSN",    "up",   "BWLIM",   "BW",   "OUT",    ("far", "gate", "near"),  200,     200),
              ("M2",     "down", "IN",      "OUT",  "MID",    ("gate", "near", "far"),  500,     200),
              ("M1",     "down", "IN",      "VSS",  "MID",    ("gate", "near", "far"),  200,     200)]

@@ -22,4 +22,7 @@ XCBW  BW      VSS      {{CBW}}
 XMIN  BWLIMB  BWLIM    VSS    VSS    {{MIN}}
 XMIP  BWLIMB  BWLIM    VDDA   VDDA   {{MIP}}
 
+* C_BW hold while BWLIM is low
+XMH   BW      BWLIMB   VSS    VSS    {{MH}}
+
 .ends csa

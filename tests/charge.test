@@ -36,11 +36,7 @@ proc run_charge {corner temp bwlim} {
 # Hand calculation
 # ----------------------------------------------------------------------------
 
-# CSA constants at tt, 27 C, BWLIM low, from the operating point in the
-# charge bench: drawn CF 2.17 fF, upper device overlap 2.02 fF, input total
-# 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA.
-set csa [dict create feedback [expr {2.168e-15 + 2.02e-15}] input 70.2e-15 \
-    open_gain 122.0 load 12.5e-15 gm 51e-6 ifeed 4e-9]
+set csa $::hand::csa
 
 test hand-value {the hand calculation gives about 26 mV/ke-} -body {
     format %.1f [hand::gain $csa]
@@ -65,13 +61,13 @@ test gain-sense {the bench reads a positive swing, not an inverted one} -body {
 
 # MFP must match MF and the load mirror must match MP in finger width and
 # length, or IF and the load current drift from the bench sources.
-proc bench_device {name} {
+proc bench_device {name {bench charge.sp}} {
     global root
-    set channel [open [file join $root benches charge.sp] r]
+    set channel [open [file join $root benches $bench] r]
     set text [read $channel]
     close $channel
     if {![regexp -line -nocase "^$name\\s.*\\sw=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\d+)" $text -> w l fingers]} {
-        error "charge.sp has no sized device $name"
+        error "$bench has no sized device $name"
     }
     return [list [expr {$w / $fingers}] $l]
 }
@@ -85,6 +81,23 @@ proc same_size {first second} {
     return 1
 }
 
+# same_size tolerates 1e-6 um, so 1.1e-6 um apart is a different size.
+test same-size-wider-second {a second size 1.1e-6 um wider differs} -body {
+    same_size {0.5 8.0} {0.5000011 8.0}
+} -result 0
+
+test same-size-wider-first {a first size 1.1e-6 um wider differs} -body {
+    same_size {0.5000011 8.0} {0.5 8.0}
+} -result 0
+
+test same-size-longer {a length 1.1e-6 um longer differs in either order} -body {
+    list [same_size {0.5 8.0} {0.5 8.0000011}] [same_size {0.5 8.0000011} {0.5 8.0}]
+} -result {0 0}
+
+test same-size-within {sizes 0.9e-6 um apart match in either order} -body {
+    list [same_size {0.5 8.0} {0.5000009 8.0000009}] [same_size {0.5000009 8.0000009} {0.5 8.0}]
+} -result {1 1}
+
 proc cell_device {name} {
     global root
     set row [dict get [::sizes::read [file join $root build sizes csa.csv]] $name]
@@ -97,6 +110,14 @@ test bench-mfp-matches-mf {MFP has MF's finger width and length} -body {
 
 test bench-load-matches-mp {the load mirror has MP's finger width and length} -body {
     same_size [bench_device xmpb] [cell_device MP]
+} -result 1
+
+test headroom-mfp-matches-mf {the headroom bench's MFP has MF's finger width and length} -body {
+    same_size [bench_device xmfp headroom.sp] [cell_device MF]
+} -result 1
+
+test headroom-load-matches-mp {the headroom bench's load mirror has MP's finger width and length} -body {
+    same_size [bench_device xmpb headroom.sp] [cell_device MP]
 } -result 1
 
 test bench-device-missing {a device missing from the bench fails} -body {

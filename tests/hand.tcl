@@ -2,21 +2,33 @@
 # hand.tcl    Hand calculations that the tests compare against
 # ----------------------------------------------------------------------------
 
-namespace eval ::hand {}
+# CSA constants at tt, 27 C, BWLIM low, from the operating point in the
+# charge bench: drawn CF 2.17 fF, upper device overlap 2.02 fF, input total
+# 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA. CBW is 3.1 um square,
+# 14.9 fF by the kit's cap_cmim equation.
+namespace eval ::hand {
+    variable csa [dict create feedback [expr {2.168e-15 + 2.02e-15}] input 70.2e-15 \
+        open_gain 122.0 load 12.5e-15 gm 51e-6 ifeed 4e-9]
+    variable limit 14.9e-15
+}
 
-# Peak charge gain in mV/ke- of a CSA at 2000 e-. The output rises with one
-# pole while MF, saturated a few UT above IN, drains Cf with IF. Keys:
-# feedback, input, open_gain, load, gm, ifeed, all in SI units.
+# Peak charge gain in mV/ke- of a CSA at 2000 e-. Keys: feedback, input,
+# open_gain, load, gm, ifeed, all in SI units.
 proc ::hand::gain {parameters} {
+    return [expr {[swing $parameters 2000] * 1000.0 / 2.0}]
+}
+
+# Peak output swing in V for a charge in electrons. The output rises with one
+# pole while MF, saturated a few UT above IN, drains Cf with IF.
+proc ::hand::swing {parameters electrons} {
     dict with parameters {}
-    set charge [expr {2000 * 1.602e-19}]
+    set charge [expr {$electrons * 1.602e-19}]
     set loop   [expr {1.0 / (1.0 + ($input + $feedback) / ($open_gain * $feedback))}]
     set step   [expr {$charge / $feedback * $loop}]
     set rise   [expr {[rise $parameters]}]
     set slope  [expr {$ifeed / $feedback}]
     set time   [expr {$rise * log($step / ($rise * $slope))}]
-    set peak   [expr {$step - $rise * $slope - $slope * $time}]
-    return [expr {$peak * 1000.0 / 2.0}]
+    return [expr {$step - $rise * $slope - $slope * $time}]
 }
 
 # Closed-loop rise time constant: the load over the loop's feedback factor
@@ -24,4 +36,13 @@ proc ::hand::gain {parameters} {
 proc ::hand::rise {parameters} {
     dict with parameters {}
     return [expr {$load * ($input + $feedback) / ($gm * $feedback)}]
+}
+
+# Dip of OUT when BWLIM connects C_BW, held at VSS, to OUT at its baseline.
+# The switch settles far faster than the loop, so the two nodes share charge
+# first: C_BW against the load and Cf in series with the input.
+proc ::hand::bwlim_dip {parameters limit baseline} {
+    dict with parameters {}
+    set node [expr {$load + $feedback * $input / ($feedback + $input)}]
+    return [expr {-$baseline * $limit / ($limit + $node)}]
 }

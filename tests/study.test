@@ -90,4 +90,56 @@ test stage-gain-against-ac {A0 from the DC slope agrees with an AC run within 5 
     within $alternating $gain 0.05
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Headroom bench
+# ----------------------------------------------------------------------------
+
+# The headroom bench on the schematic at tt, 27 C with BWLIM low, run once.
+set folder [file join $root build tests headroom_tt_27]
+set deck [join [list "* headroom at tt" {*}[spice::header tt 27] ".param vdd=1.2 bwlim=0" \
+    ".include [file join $root build netlists csa.spice]" \
+    [spice::body [file join $root benches headroom.sp]]] \n]
+set headroom [measure::values [spice::run $folder deck $deck]]
+
+test headroom-knee-against-stage {the bench's knee agrees with the stage study within 2 %} -body {
+    set line [exec tclsh [file join $root benches study csa_stage.tcl] [file join $root build sizes csa.csv] tt 27]
+    if {![regexp {knee\s+(\S+) V} $line -> knee]} {
+        error "stage study printed no knee: $line"
+    }
+    lassign [measure::require $headroom knee_v] bench
+    within $bench $knee 0.02
+} -result 1
+
+test headroom-swing-against-hand {the 15000 e- swing lies within 25 % of the hand value} -body {
+    lassign [measure::require $headroom {baseline_v peak_v}] baseline peak
+    within [expr {$peak - $baseline}] [hand::swing $::hand::csa 15000] 0.25
+} -result 1
+
+test headroom-sense {the headroom is the knee less the peak, not the reverse} -body {
+    lassign [measure::require $headroom {peak_v knee_v headroom_mv}] peak knee room
+    expr {abs($room - 1000.0 * ($knee - $peak)) < 0.01}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# BWLIM step
+# ----------------------------------------------------------------------------
+
+set step_folder [file join $root build tests bwlim_step]
+set step_script [file join $root benches study bwlim_step.tcl]
+
+test bwlim-step-against-hand {the dip when C_BW connects lies within 25 % of charge sharing} -body {
+    exec tclsh $step_script [file join $root build netlists csa.spice] tt 27 $step_folder
+    set channel [open [file join $step_folder report.txt] r]
+    set report [measure::values [read $channel]]
+    close $channel
+    lassign [measure::require $headroom baseline_v] baseline
+    lassign [measure::require $report on_step_mv] dip
+    within [expr {$dip / 1000.0}] [hand::bwlim_dip $::hand::csa $::hand::limit $baseline] 0.25
+} -result 1
+
+test bwlim-step-no-netlist {the step runner fails on a missing netlist} -body {
+    catch {exec tclsh $step_script [file join $root build netlists absent.spice] tt 27 $step_folder} message
+    string match {*cannot read*absent.spice*} $message
+} -result 1
+
 cleanupTests
