@@ -27,7 +27,7 @@ Both runs hold the extracted CSA twice, as the channel and as the replica
 of the charge bench, each with 45.6 fF of wiring capacitance and 81 wiring
 resistors, plus the bench's two bias transistors. The whole signoff run of
 this revision (DRC, LVS, extraction, 12 charge and 12 headroom runs, and the
-two Cf faults' 24 charge runs) took SIGNOFF_SECONDS s of wall time in a fresh
+two Cf faults' 24 charge runs) took 21 s of wall time in a fresh
 clone (``time make``).
 
 2 Planned runs
