@@ -309,8 +309,7 @@ def split_rows(fingers, count, rows):
 
 
 def check_finger(name, finger_w):
-    finger = int(round(finger_w * 1000))
-    if finger < FINGER_MIN_CLEAN and finger % FINGER_GRID:
+    if not drawable(finger_w):
         raise ValueError(f"{name}: finger width {finger_w} um is under 0.3 um and off the 10 nm grid; "
                          "the kit's PCell draws it without contacts")
 

@@ -141,11 +141,6 @@ if {[catch {
         lappend cells [format %.0f [figures $run headroom $corner 1 headroom_mv]]
         lappend csa_rows $cells
     }
-    set verdicts {}
-    foreach item $items {
-        lassign $item name state text
-        lappend verdicts [list $name $state $text]
-    }
 } message]} {
     puts stderr "report.tcl: $message"
     exit 1
@@ -191,7 +186,7 @@ set text [join [list \
     "" \
     "signoff judged the study's rows as below." \
     "" \
-    [table {13 7 60} {{Row Status Result}} $verdicts] \
+    [table {13 7 60} {{Row Status Result}} $items] \
     ""] \n]
 
 set channel [open $output w]
