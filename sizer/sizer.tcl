@@ -16,7 +16,7 @@ namespace eval ::sizer {
     # request fields
     variable required {device l id corner temp vds vsb}
     variable targets  {gmid gm vgs}
-    variable optional {fingers finger}
+    variable optional {fingers finger count}
 
     # finger widths are drawn on this grid
     variable finger_grid 0.01
@@ -456,6 +456,14 @@ proc ::sizer::check {name request} {
         }
         dict set checked fingers [scan $value %d]
     }
+    # A count repeats the sized device and leaves its size alone.
+    if {[dict exists $request count]} {
+        set value [dict get $request count]
+        if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1 || [scan $value %d] > 1000} {
+            error "sizer: request $name has no valid count ($value)"
+        }
+        dict set checked count [scan $value %d]
+    }
     if {[dict exists $checked gm]} {
         dict set checked gmid [expr {[dict get $checked gm] / [dict get $checked id]}]
         dict unset checked gm
@@ -489,6 +497,7 @@ proc ::sizer::result {name request entry fingers finger_um} {
         fingers $fingers \
         finger  $finger_um \
         id      $id \
+        count   [expr {[dict exists $request count] ? [dict get $request count] : 1}] \
         vds     [dict get $request vds] \
         vsb     [dict get $request vsb] \
         vgs     [dict get $point vgs] \
@@ -684,7 +693,7 @@ proc ::sizer::resolve {{corner {}} {temp {}}} {
         }
         dict set ::sizes::table $name [::sizes::row $name [dict get $result model] \
             [::sizes::format_number [dict get $result w]] [dict get $result l] \
-            [dict get $result fingers] 1]
+            [dict get $result fingers] [dict get $result count]]
     }
     return $results
 }

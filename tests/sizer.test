@@ -170,6 +170,22 @@ test sizer-1.16 {1001 fingers fail} -body {
     check fingers 1001
 } -returnCodes error -result {sizer: request M1 has no valid fingers (1001)}
 
+test sizer-1.18 {a count of 1000 passes the field check} -body {
+    dict get [check count 1000] count
+} -result 1000
+
+test sizer-1.19 {a count of 1001 fails} -body {
+    check count 1001
+} -returnCodes error -result {sizer: request M1 has no valid count (1001)}
+
+test sizer-1.20 {no count fails} -body {
+    check count 0
+} -returnCodes error -result {sizer: request M1 has no valid count (0)}
+
+test sizer-1.21 {a count written as a fraction fails} -body {
+    check count 2.5
+} -returnCodes error -result {sizer: request M1 has no valid count (2.5)}
+
 test sizer-1.17 {a device other than nmos or pmos fails naming it} -body {
     check device nfet
 } -returnCodes error -result {sizer: device nfet is neither nmos nor pmos}

@@ -451,5 +451,14 @@ test sizes-5.7 {write_sizes.tcl sizes the requests and writes their operating po
         [lindex [split [lindex $points 0] ,] 4]
 } -result {0 {} 2 5 gmid_per_v}
 
+test sizes-5.8 {a request's count repeats the device at the size of the same request without one} -constraints tables -body {
+    set output [file join $scratch chain.csv]
+    lassign [script write_sizes.tcl ihp-sg13g2 [case design_request_count.tcl] \
+        [file join $root build tables] $output] status message
+    set table [::sizes::read $output]
+    list $status $message [dict get $table MR count] [dict get $table MS count] \
+        [expr {[dict get $table MR w_um] == [dict get $table MS w_um]}]
+} -result {0 {} 3 1 1}
+
 file delete -force $scratch
 cleanupTests
