@@ -393,6 +393,39 @@ proc ::sizes::parameters {row} {
     }
 }
 
+# Copies of a counted device join in series where a net is written A@B,
+# the copy's end towards A on the chain from A to B. Copy k of N has
+# A_B_(k-1) on its A side and A_B_k on its B side, and the chain's ends
+# are the nets A and B themselves.
+proc ::sizes::chain {nets copy count} {
+    set words {}
+    foreach word [regexp -all -inline {\S+|\s+} $nets] {
+        if {[regexp {^(\w+)@(\w+)$} $word -> near far] && $near ne $far} {
+            if {[info exists ends($far,$near)]} {
+                set first $far
+                set last  $near
+                set step  $copy
+            } else {
+                set ends($near,$far) 1
+                set first $near
+                set last  $far
+                set step  [expr {$copy - 1}]
+            }
+            if {$step == 0} {
+                set word $first
+            } elseif {$step == $count} {
+                set word $last
+            } else {
+                set word ${first}_${last}_$step
+            }
+        } elseif {[string match *@* $word]} {
+            error "sizes: chain net '$word' is not of the form A@B with two nets"
+        }
+        append words $word
+    }
+    return $words
+}
+
 # A template line ends in {{NAME}}, where the model and sizes of instance
 # NAME go. An instance with a count above one is written that many times,
 # with _1, _2 ... after its name, because ngspice can drop m= on a
@@ -439,10 +472,10 @@ proc ::sizes::fill {template table kit} {
         set card "$model [parameters $row]"
         set count [dict get $row count]
         if {$count == 1} {
-            lappend output "$name$before$card$after"
+            lappend output "$name[chain $before 1 1]$card$after"
         } else {
             for {set copy 1} {$copy <= $count} {incr copy} {
-                lappend output "${name}_$copy$before$card$after"
+                lappend output "${name}_$copy[chain $before $copy $count]$card$after"
             }
         }
     }

@@ -333,6 +333,21 @@ test sizes-3.8 {count 1 writes one instance line under its own name} -body {
     set names
 } -result XM1
 
+test sizes-3.12 {a counted device with A@B nets is joined in series from A to B} -body {
+    instance_lines [fill_case template_chain.spice table_count_three.csv] XM1
+} -result [list \
+    "XM1_1   IN  IN   IN_OUT_1 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM1_2   IN_OUT_1  IN_OUT_1   IN_OUT_2 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM1_3   IN_OUT_2  IN_OUT_2   OUT VSS    sg13_lv_nmos w=2u l=1u ng=1"]
+
+test sizes-3.13 {a device of count 1 with A@B nets lies between A and B} -body {
+    instance_lines [fill_case template_chain.spice table_good.csv] XM1
+} -result [list "XM1   IN  IN   OUT VSS    sg13_lv_nmos w=2u l=1u ng=1"]
+
+test sizes-3.14 {a chain net with the same net at both ends fails} -body {
+    fill_case template_chain_bad.spice table_count_three.csv
+} -returnCodes error -result {sizes: chain net 'IN@IN' is not of the form A@B with two nets}
+
 test sizes-3.9 {an instance placed twice in the template fails} -body {
     fill_case template_repeated.spice table_good.csv
 } -returnCodes error -match glob -result {*instance M1 is placed twice in the template (line 8)}
