@@ -2,7 +2,8 @@
 # Makefile    Size tables, netlists, layouts and sign-off
 # ----------------------------------------------------------------------------
 
-CELLS    := csa
+CELLS    := csa column_bias leakage_loop
+DRAWN    := csa
 KIT      := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -15,12 +16,12 @@ TABLE_TEMPS   := -20 27
 TABLES   := $(foreach model,$(MODELS),$(foreach corner,$(TABLE_CORNERS),$(foreach temp,$(TABLE_TEMPS),build/tables/$(model)_$(corner)_$(temp).db)))
 SIZES    := $(CELLS:%=build/sizes/%.csv)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 SIZER    := sizer/sizes.tcl sizer/sizer.tcl sizer/tables.tcl
 TABLES_BUILT := build/tables/complete
 
-.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural budget crossings bwlim-step views clean
+.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop budget crossings bwlim-step views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -62,8 +63,12 @@ BEHAVIOURAL_CORNERS := ss_-20 ss_27 tt_-20 tt_27 ff_-20 ff_27
 
 behavioural: $(BEHAVIOURAL_CORNERS:%=build/behavioural/%/report.txt)
 
+BEHAVIOURAL_LOOP_CORNERS := ss_-20 tt_27
+
+behavioural-loop: $(BEHAVIOURAL_LOOP_CORNERS:%=build/behavioural_loop/%/report.txt)
+
 # The committed pictures in views/ are made here from the built layouts.
-views: $(CELLS:%=views/%.png)
+views: $(DRAWN:%=views/%.png)
 
 views/%.png: build/gds/%.gds layout/view.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/view.py -rd gds=$< -rd png=$@
@@ -92,6 +97,9 @@ bench-sizer:
 
 build/behavioural/%/report.txt: benches/behavioural/csa_behavioural.sp benches/behavioural/run.tcl benches/measure.tcl
 	tclsh benches/behavioural/run.tcl $(firstword $(subst _, ,$*)) $(lastword $(subst _, ,$*)) $(@D)
+
+build/behavioural_loop/%/report.txt: benches/behavioural/loop_behavioural.sp benches/behavioural/loop_run.tcl benches/measure.tcl benches/spice.tcl
+	tclsh benches/behavioural/loop_run.tcl $(firstword $(subst _, ,$*)) $(lastword $(subst _, ,$*)) $(@D)
 
 # ----------------------------------------------------------------------------
 # Products

@@ -14,12 +14,14 @@ vbw    bwlim  vss    {bwlim*vdd}
 
 * load mirror
 ibp    vbp    vss    2.5u
-xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=4.06u l=8u ng=2
+xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=8.68u l=8u ng=2
 
-* The discharge gate comes from MFP on a replica CSA whose input is tied to
-* its output, so VF tracks the input device's VGS as the column bias will.
+* The column bias has no layout yet, and signoff judges a bench on the
+* schematic while any cell in it is undrawn. The bias is therefore the
+* column bias's devices drawn here, MFP on a replica CSA whose input is
+* tied to its output, so that the csa is judged as extracted.
 xrep   rep    rep    vf     vbp    bwlim  vdda   vss    csa
-xmfp   vf     vf     rep    vss    sg13_lv_nmos w=0.58u l=8u ng=1
+xmfp   vf     vf     rep    vss    sg13_lv_nmos w=1.19u l=8u ng=1
 iif    vdda   vf     4n
 
 * ----------------------------------------------------------------------------

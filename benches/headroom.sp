@@ -14,11 +14,11 @@ vbw    bwlim  vss    {bwlim*vdd}
 
 * load mirror
 ibp    vbp    vss    2.5u
-xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=4.06u l=8u ng=2
+xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=8.68u l=8u ng=2
 
 * discharge gate from a replica with IN tied to OUT
 xrep   rep    rep    vf     vbp    bwlim  vdda   vss    csa
-xmfp   vf     vf     rep    vss    sg13_lv_nmos w=0.58u l=8u ng=1
+xmfp   vf     vf     rep    vss    sg13_lv_nmos w=1.19u l=8u ng=1
 iif    vdda   vf     4n
 
 * ----------------------------------------------------------------------------

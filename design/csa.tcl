@@ -6,28 +6,36 @@ cell   csa
 corner tt 27
 
 # self-cascode gain stage
-# M1 is the self-cascode's lower device, near the edge of triode, and its
-# gate is the input at the baseline, so it is requested by VGS and ID.
-request M2  {device nmos  l 1.0  gmid 20.5  id 2.5e-6  vds 0.294  vsb 0.105  fingers 2}
-request M1  {device nmos  l 0.5  vgs  0.40  id 2.5e-6  vds 0.105  vsb 0}
+# M1 is the self-cascode's lower device, in triode, and its gate is the
+# input at the baseline, so it is requested by VGS and ID. Its 0.75 um2
+# halves the baseline spread of the first 0.35 um2 device, and a larger one
+# costs more charge gain through its gate than the matching returns.
+request M2  {device nmos  l 1.0   gmid 19    id 2.5e-6  vds 0.300  vsb 0.083}
+request M1  {device nmos  l 0.75  vgs  0.383 id 2.5e-6  vds 0.083  vsb 0}
 
 # current-source load
-request MP  {device pmos  l 8.0  gmid 5.7   id 2.5e-6  vds 0.80   vsb 0      fingers 2}
+# gm/ID 8 lifts the knee about 70 mV above the first load's gm/ID 5.7.
+request MP  {device pmos  l 8.0   gmid 8     id 2.5e-6  vds 0.82   vsb 0      fingers 2}
 
 # feedback and discharge
 # MF carries IF = 4 nA from the CSA output into IN during the discharge,
-# deep in weak inversion just under the gm/ID peak. Its VDS is the output
-# 100 mV above the baseline near the end of the time over threshold.
+# at the top of its gm/ID curve. The request sits just under the peak so
+# that the device is wide, because IF follows MF's threshold. Its VDS is
+# the output 100 mV above the baseline near the end of the time over
+# threshold.
 cap     CF        cap_cmim       1.15   1.15
-request MF  {device nmos  l 8.0  gmid 30.5  id 4e-9    vds 0.10   vsb 0.40}
+request MF  {device nmos  l 8.0   gmid 31.5  id 4e-9    vds 0.10   vsb 0.38}
 
 # bandwidth limit
-#       instance  model          W      L      fingers
-mos     MSN       sg13_lv_nmos   0.3    0.13   1
-mos     MSP       sg13_lv_pmos   0.3    0.13   1
-cap     CBW       cap_cmim       3.1    3.1
-mos     MIN       sg13_lv_nmos   0.3    0.13   1
-mos     MIP       sg13_lv_pmos   0.3    0.13   1
+# The switches are requested by their on-resistance, ID over a small VDS
+# with the gate at the rail, where the top of the table would be one step
+# too few for the snapped width, so the gate sits 50 mV under VDDA. MSN
+# and MSP see OUT near its baseline as their source.
+cap     CBW       cap_cmim       2.5    2.5
+request MSN {device nmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0.4}
+request MSP {device pmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0}
+request MIN {device nmos  l 0.13  vgs  1.15  id 1e-5    vds 0.01   vsb 0}
+request MIP {device pmos  l 0.13  vgs  1.15  id 5e-6    vds 0.01   vsb 0}
 
 # C_BW hold while BWLIM is low
-mos     MH        sg13_lv_nmos   0.3    0.13   1
+request MH  {device nmos  l 0.13  vgs  1.15  id 1e-5    vds 0.01   vsb 0}

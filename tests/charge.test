@@ -19,17 +19,35 @@ source [file join $root tests hand.tcl]
 # Runs benches/charge.sp on the schematic netlist at one corner, with the
 # header that signoff would write, and returns the printed figures. Each
 # setting is simulated once and kept for the tests that read it.
-proc run_charge {corner temp bwlim} {
+proc run_charge {corner temp bwlim {ifeed 4n}} {
     global root done
-    set key $corner/$temp/$bwlim
+    set key $corner/$temp/$bwlim/$ifeed
     if {![info exists done($key)]} {
+        set body [spice::body [file join $root benches charge.sp]]
+        if {$ifeed ne "4n"} {
+            set body [bench_if $body $ifeed]
+        }
         set deck [join [list "* charge at $corner" {*}[spice::header $corner $temp] \
             ".param vdd=1.2 bwlim=$bwlim" ".include [file join $root build netlists csa.spice]" \
-            [spice::body [file join $root benches charge.sp]]] \n]
-        set folder [file join $root build tests charge_${corner}_${temp}_$bwlim]
+            $body] \n]
+        set folder [file join $root build tests charge_${corner}_${temp}_${bwlim}_$ifeed]
         set done($key) [measure::values [spice::run $folder deck $deck]]
     }
     return $done($key)
+}
+
+# A lower IF leaves the charge gain to the feedback capacitance and the
+# loop factor, so the bench's IF source is set anew and the window that
+# finds the peak is stretched to 400 ns.
+proc bench_if {body ifeed} {
+    set count 0
+    incr count [regsub -line {^(iif\s+vdda\s+vf\s+)4n\s*$} $body "\\1$ifeed" body]
+    incr count [regsub -line {^\.tran 0\.1n 200n\s*$} $body {.tran 0.1n 400n} body]
+    incr count [regsub -line {to=200n} $body {to=400n} body]
+    if {$count != 3} {
+        error "charge.sp has no 4 nA IF source, 200 ns run and peak window to change"
+    }
+    return $body
 }
 
 # ----------------------------------------------------------------------------
@@ -38,9 +56,22 @@ proc run_charge {corner temp bwlim} {
 
 set csa $::hand::csa
 
-test hand-value {the hand calculation gives about 26 mV/ke-} -body {
+test hand-value {the hand calculation gives about 21 mV/ke-} -body {
     format %.1f [hand::gain $csa]
-} -result 25.5
+} -result 21.0
+
+# With IF at 0.4 nA the discharge, the crudest step of the hand model,
+# takes little of the peak, so this comparison is held to 10 %.
+test gain-small-if-against-hand {at 0.4 nA of IF the bench gain lies within 10 % of the hand value} -body {
+    set values [run_charge tt 27 0 0.4n]
+    lassign [measure::require $values {gain_mv_per_ke}] gain
+    set ratio [expr {$gain / [hand::gain [dict replace $csa ifeed 0.4e-9]]}]
+    list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.2f $ratio]
+} -match glob -result {1 *}
+
+test bench-if-garbled {a charge bench without its IF source fails the change of IF} -body {
+    bench_if "iif vdda vf 8n\n.tran 0.1n 200n\nmeas to=200n" 0.4n
+} -returnCodes error -result {charge.sp has no 4 nA IF source, 200 ns run and peak window to change}
 
 test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
     set values [run_charge tt 27 0]

@@ -2,14 +2,16 @@
 # hand.tcl    Hand calculations that the tests compare against
 # ----------------------------------------------------------------------------
 
-# CSA constants at tt, 27 C, BWLIM low, from the operating point in the
-# charge bench: drawn CF 2.17 fF, upper device overlap 2.02 fF, input total
-# 70.2 fF, A0 122, load 12.5 fF, gm 51 uS, IF 4 nA. CBW is 3.1 um square,
-# 14.9 fF by the kit's cap_cmim equation.
+# CSA constants at tt, 27 C, BWLIM low, from the operating point of the
+# schematic in the charge bench: drawn CF 2.17 fF, upper device overlap
+# 1.85 fF, input total 73.7 fF (50 fF detector, M1 6.7 fF, M2 12.8 fF with
+# its gate-source part scaled by the 0.75 that the middle node leaves, MF
+# 4.2 fF), A0 73.9 from the stage study, load 15.9 fF, gm of M2 47.6 uS,
+# IF 4 nA. CBW is 2.5 um square, 9.8 fF by the kit's cap_cmim equation.
 namespace eval ::hand {
-    variable csa [dict create feedback [expr {2.168e-15 + 2.02e-15}] input 70.2e-15 \
-        open_gain 122.0 load 12.5e-15 gm 51e-6 ifeed 4e-9]
-    variable limit 14.9e-15
+    variable csa [dict create feedback [expr {2.168e-15 + 1.853e-15}] input 73.7e-15 \
+        open_gain 73.9 load 15.9e-15 gm 47.6e-6 ifeed 4e-9]
+    variable limit 9.8e-15
 }
 
 # Peak charge gain in mV/ke- of a CSA at 2000 e-. Keys: feedback, input,

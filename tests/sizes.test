@@ -464,7 +464,7 @@ test sizes-5.7 {write_sizes.tcl sizes the requests and writes their operating po
     set points [split [string trim [contents [file rootname $output].op.csv]] \n]
     list $status $message [dict get [::sizes::read $output] M2 fingers] [llength $points] \
         [lindex [split [lindex $points 0] ,] 4]
-} -result {0 {} 2 5 gmid_per_v}
+} -result {0 {} 1 10 gmid_per_v}
 
 test sizes-5.8 {a request's count repeats the device at the size of the same request without one} -constraints tables -body {
     set output [file join $scratch chain.csv]

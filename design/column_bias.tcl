@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# column_bias.tcl    Sizing requests of the column bias
+# ----------------------------------------------------------------------------
+
+cell   column_bias
+corner tt 27
+
+# Each copy repeats the request of the device it copies, VDS included, so
+# that the sizer draws it exactly as that device even where its own VDS
+# differs.
+
+# load gate
+request MPB {device pmos  l 8.0   gmid 8     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
+
+# replica of the csa core
+request M2R {device nmos  l 1.0   gmid 19    id 2.5e-6   vds 0.300 vsb 0.083}
+request M1R {device nmos  l 0.75  vgs  0.383 id 2.5e-6   vds 0.083 vsb 0}
+request MPR {device pmos  l 8.0   gmid 8     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
+
+# discharge gate
+# MFR and MFM carry IF = 4 nA at the longest tabulated L. Even there they
+# sit in weak inversion, so the request is near the gm/ID plateau where
+# area, and not gm/ID, sets how well MFM copies MFR. Both carry MFR's
+# request, so the group draws them alike.
+request MFR {device pmos  l 10    gmid 29    id 4e-9     vds 0.30  vsb 0}
+request MFM {device pmos  l 10    gmid 29    id 4e-9     vds 0.30  vsb 0}
+group   MFR MFM
+request MFP {device nmos  l 8.0   gmid 31.5  id 4e-9     vds 0.10  vsb 0.38}
+
+# leakage loop gates
+request MTB {device pmos  l 8.0   gmid 20    id 5e-8     vds 0.3   vsb 0}
+request MRD {device nmos  l 10    vgs  0.10  id 2.6e-10  vds 0.1   vsb 0.4}
