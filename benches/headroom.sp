@@ -14,7 +14,7 @@ vbw    bwlim  vss    {bwlim*vdd}
 
 * load mirror
 ibp    vbp    vss    2.5u
-xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=8.68u l=8u ng=2
+xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=6.96u l=5u ng=2
 
 * discharge gate from a replica with IN tied to OUT
 xrep   rep    rep    vf     vbp    bwlim  vdda   vss    csa

@@ -10,12 +10,12 @@ corner tt 27
 # differs.
 
 # load gate
-request MPB {device pmos  l 8.0   gmid 8     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
+request MPB {device pmos  l 5.0   gmid 9     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
 
 # replica of the csa core
 request M2R {device nmos  l 1.0   gmid 19    id 2.5e-6   vds 0.300 vsb 0.083}
 request M1R {device nmos  l 0.75  vgs  0.383 id 2.5e-6   vds 0.083 vsb 0}
-request MPR {device pmos  l 8.0   gmid 8     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
+request MPR {device pmos  l 5.0   gmid 9     id 2.5e-6   vds 0.82  vsb 0    fingers 2}
 
 # discharge gate
 # MFR and MFM carry IF = 4 nA at the longest tabulated L. Even there they

@@ -14,8 +14,8 @@ request M2  {device nmos  l 1.0   gmid 19    id 2.5e-6  vds 0.300  vsb 0.083}
 request M1  {device nmos  l 0.75  vgs  0.383 id 2.5e-6  vds 0.083  vsb 0}
 
 # current-source load
-# gm/ID 8 lifts the knee about 70 mV above the first load's gm/ID 5.7.
-request MP  {device pmos  l 8.0   gmid 8     id 2.5e-6  vds 0.82   vsb 0      fingers 2}
+# gm/ID 9 lifts the knee about 90 mV above the first load's gm/ID 5.7.
+request MP  {device pmos  l 5.0   gmid 9     id 2.5e-6  vds 0.82   vsb 0      fingers 2}
 
 # feedback and discharge
 # MF carries IF = 4 nA from the CSA output into IN during the discharge,
@@ -27,15 +27,15 @@ cap     CF        cap_cmim       1.15   1.15
 request MF  {device nmos  l 8.0   gmid 31.5  id 4e-9    vds 0.10   vsb 0.38}
 
 # bandwidth limit
-# The switches are requested by their on-resistance, ID over a small VDS
-# with the gate at the rail, where the top of the table would be one step
-# too few for the snapped width, so the gate sits 50 mV under VDDA. MSN
-# and MSP see OUT near its baseline as their source.
+# The switches are requested by their on-resistance, ID over a small VDS.
+# MSN and MSP see OUT near its baseline as their source. MIN, MIP and MH
+# have their gates at a rail but are requested at 1.0 V, so that the slow
+# corner still gives their on-resistance inside the table's 1.2 V.
 cap     CBW       cap_cmim       2.5    2.5
 request MSN {device nmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0.4}
 request MSP {device pmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0}
-request MIN {device nmos  l 0.13  vgs  1.15  id 1e-5    vds 0.01   vsb 0}
-request MIP {device pmos  l 0.13  vgs  1.15  id 5e-6    vds 0.01   vsb 0}
+request MIN {device nmos  l 0.13  vgs  1.0   id 1e-5    vds 0.01   vsb 0}
+request MIP {device pmos  l 0.13  vgs  1.0   id 5e-6    vds 0.01   vsb 0}
 
 # C_BW hold while BWLIM is low
-request MH  {device nmos  l 0.13  vgs  1.15  id 1e-5    vds 0.01   vsb 0}
+request MH  {device nmos  l 0.13  vgs  1.0   id 1e-5    vds 0.01   vsb 0}

@@ -13,7 +13,7 @@ vbw    bwlim  vss    pulse(0 1.2 200n 100p 100p 2u 1)
 * ----------------------------------------------------------------------------
 
 ibp    vbp    vss    2.5u
-xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=8.68u l=8u ng=2
+xmpb   vbp    vbp    vdda   vdda   sg13_lv_pmos w=6.96u l=5u ng=2
 xrep   rep    rep    vf     vbp    vss    vdda   vss    csa
 xmfp   vf     vf     rep    vss    sg13_lv_nmos w=1.19u l=8u ng=1
 iif    vdda   vf     4n
