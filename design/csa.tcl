@@ -28,12 +28,15 @@ request MF  {device nmos  l 8.0   gmid 31.5  id 4e-9    vds 0.10   vsb 0.38}
 
 # bandwidth limit
 # The switches are requested by their on-resistance, ID over a small VDS.
-# MSN and MSP see OUT near its baseline as their source. MIN, MIP and MH
-# have their gates at a rail but are requested at 1.0 V, so that the slow
-# corner still gives their on-resistance inside the table's 1.2 V.
+# MSN is requested with OUT at its baseline as its source. MSP, with its
+# gate at VSS and its well at VDDA, barely conducts there, so it is
+# requested with OUT near the 0.8 V of a large hit, where it takes over.
+# MIN, MIP and MH have their gates at a rail but are requested at 1.0 V,
+# so that the slow corner still gives their on-resistance inside the
+# table's 1.2 V.
 cap     CBW       cap_cmim       2.5    2.5
 request MSN {device nmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0.4}
-request MSP {device pmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0}
+request MSP {device pmos  l 0.13  vgs  0.8   id 4e-6    vds 0.02   vsb 0.4}
 request MIN {device nmos  l 0.13  vgs  1.0   id 1e-5    vds 0.01   vsb 0}
 request MIP {device pmos  l 0.13  vgs  1.0   id 5e-6    vds 0.01   vsb 0}
 

@@ -97,12 +97,11 @@ The design review's model (A0 150, effective Cf 4.76 fF) lost 67 % with the
 3.1 um x 3.1 um pair on OUT, 19 % with the 1 um x 1 um pair and 15 % with
 OUT's side held. This deck runs at A0 100, the plan's floor, with 4.17 fF,
 and the review does not give its tail current, so the two agree in
-direction and not in size. The stage itself has A0 201 at ss, -20 C
-(charge-sensitive amplifier datasheet, section 4), so by the loop factor
-the same gate costs the cell less than it costs the deck. The extracted
-cell meets the 20 mV/ke- aim at ss, -20 C with BWLIM set by 0.05 mV/ke-
-(same datasheet, section 3), and any loss above 0.25 % takes it under. The
-charge bench on the pixel with the loop gives that figure.
+direction and not in size. The stage itself has A0 101.2 at ss, -20 C
+(charge-sensitive amplifier datasheet, section 4), close to the deck's.
+The extracted cell meets the 20 mV/ke- aim at ss, -20 C with BWLIM set by
+1.8 mV/ke- (same datasheet, section 3), and any loss above 8.2 % takes it
+under. The charge bench on the pixel with the loop gives that figure.
 
 ``tests/behavioural.test`` runs the deck at tt, 27 C and compares the gain
 with the 3.1 um x 3.1 um pair behind the low-pass against the gain without

@@ -40,123 +40,221 @@ VSS       supply     Ground, tied to the p+ guard ring
 3 Results
 =========
 
-signoff judges the cell in every CI run. The figures below are from
-``make`` on the sources of this revision, which sized the cell by its
-requests, ran ``signoff run signoff/pixel.toml`` and ended SIGNOFF OPEN
-with the rows of section 12 still pending. The netlist that the benches
-simulate is Magic's R/C extraction (``parasitics = "rc"``). The width and
-height are the bounding box of build/gds/csa.gds from that run.
+The figures below are from ``signoff run signoff/pixel.toml`` on the
+sources of commit 0511d42 with the pending list edited, read from its
+report.json, spec/table.md, spec/values.csv and the bench logs under
+build/signoff/pixel. The netlist that the benches simulate is Magic's R/C
+extraction (``parasitics = "rc"``). The width and height are the bounding
+box of build/gds/csa.gds from that run. The run ended SIGNOFF FAIL through
+the faults check alone. Its item sizer_pmos_tables errored because the
+command failed on the clean copy at a row of the leakage loop, whose sizer
+rows were not settled yet (section 11). Every csa row is final.
 
-==========================  ==========================================
-Item                        Result
-==========================  ==========================================
-DRC (kit KLayout deck)      No violation
-LVS (Magic and Netgen)      11 devices and 7 ports match
-Extraction (Magic, R/C)     45.82 fF and 82 resistors of wiring
-Area                        428.35 um2, 18.87 um x 22.70 um
-charge_gain, extracted      19.52 to 22.51 mV/ke- against at least 15
-csa_headroom, extracted     29.8 to 194.5 mV against at least 100,
-                            missed at 5 of 12 points
-drawn_cf_doubled fault      14.92 to 17.23 mV/ke-, caught at 1 of 12
-effective_cf_doubled fault  12.24 to 14.29 mV/ke-, caught at 12 of 12
-sizer_pmos_tables fault     Caught by ``make check-invariant``
-==========================  ==========================================
+============================  ==========================================
+Item                          Result
+============================  ==========================================
+DRC (kit KLayout deck)        No violation
+LVS (Magic and Netgen)        11 devices and 7 ports match
+Extraction (Magic, R/C)       39.29 fF and 66 resistors of wiring
+Area                          397.78 um2, 18.18 um x 21.88 um
+charge_gain, extracted        20.92 to 23.99 mV/ke- against at least 15,
+                              met at 12 of 12 points
+csa_headroom, extracted       137.1 to 285.7 mV against at least 100,
+                              met at 12 of 12 points
+charge_gain_mismatch,         18.44 to 25.80 mV/ke- against at least 15,
+extracted                     met by all 480 samples
+drawn_cf_doubled fault        15.69 to 18.07 mV/ke-, caught at 0 of 12,
+                              a listed miss
+effective_cf_doubled fault    12.73 to 14.85 mV/ke-, caught at 12 of 12
+sizer_pmos_tables fault       Not judged, errored on the clean copy
+============================  ==========================================
 
 The charge bench ``benches/charge.sp`` gave the figures below on the
 extracted netlist in the same run, the baselines read from its logs under
-build/signoff/pixel/spec/charge. Its operating point converges by
-ngspice's dynamic gmin stepping at every corner, temperature and BWLIM
-setting, with no transient fallback.
+build/signoff/pixel/spec/charge. Its operating point converges by ngspice's
+dynamic gmin stepping at every corner, temperature and BWLIM setting, with
+no transient fallback.
 
 =========  =========  ===========  ==============  ==============
 Corner     Temp (C)   Baseline     Gain BWLIM 0    Gain BWLIM 1
                       (V)          (mV/ke-)        (mV/ke-)
 =========  =========  ===========  ==============  ==============
-tt         -20        0.421        22.5            20.2
-tt         27         0.400        21.8            19.6
-ss         -20        0.478        22.5            20.0
-ss         27         0.457        21.8            19.5
-ff         -20        0.367        22.5            20.3
-ff         27         0.346        21.7            19.6
+tt         -20        0.402        24.0            21.8
+tt         27         0.383        23.0            21.0
+ss         -20        0.453        24.0            21.8
+ss         27         0.435        23.0            20.9
+ff         -20        0.353        24.0            21.9
+ff         27         0.335        23.0            21.0
 =========  =========  ===========  ==============  ==============
 
 The plan's aim of 20 mV/ke- at ss, -20 C holds with both BWLIM settings,
-by 0.05 mV/ke- with BWLIM set. With BWLIM set the gain falls to 19.5 and
-19.6 mV/ke- at 27 C at all three corners.
+by 1.8 mV/ke- with BWLIM set. The least gain is 20.92 mV/ke- at ss, 27 C
+with BWLIM set.
+
+The row charge_gain_mismatch runs the same bench on 40 fixed-seed mismatch
+samples at each of tt, ss and ff, both temperatures and both BWLIM
+settings, 480 runs in all, and every sample must reach 15 mV/ke-. The
+least is 18.44 mV/ke- (ss, 27 C, BWLIM set, sample 35) and the greatest
+25.80 mV/ke- (ff, -20 C, BWLIM low, sample 27). Sample 35 is the least and
+sample 27 the greatest at all 12 settings. The gain spreads 0.83 to
+1.17 mV/ke- rms over the samples of one setting. The baseline of the 40
+samples at tt, 27 C with BWLIM low spreads 3.96 mV rms, read from the same
+logs, against 5.3 mV on the first sizes (the design review, M1).
 
 4 Devices
 =========
 
-The analog devices M1, M2, MP and MF are sizing requests in
-``design/csa.tcl``, one line each of the form ``request NAME {device ... l
-... gmid|vgs ... id ... vds ... vsb ... ?fingers?}``, and the file's line
-``corner tt 27`` sets their corner and temperature. The sizer (doc/sizer.rst)
+Every transistor of the cell is a sizing request in ``design/csa.tcl``,
+one line each of the form ``request NAME {device ... l ... gmid|vgs ... id
+... vds ... vsb ... ?fingers?}``, and the file's line ``corner tt 27`` sets
+their corner and temperature. The sizer (the transistor sizer datasheet)
 turns them into ``build/sizes/csa.csv``, which the netlist and the layout
-read. CF, the switches MSN and MSP, the inverter MIN and MIP, CBW and MH
-stay fixed ``mos`` and ``cap`` lines in the same file. The sizes of this
-revision are below.
+read. CF and CBW stay fixed ``cap`` lines in the same file. The switches,
+the inverter and the hold device are requested by their on-resistance, a
+drain current over a small VDS. The sizes of this revision are below.
 
-==========  =============  ======  ======  =======  ====================  ======================================
-Device      Model          W (um)  L (um)  Fingers  Set by                Reason
-==========  =============  ======  ======  =======  ====================  ======================================
-M1          sg13_lv_nmos   0.69    0.5     1        Request, VGS 0.40 V   Lower self-cascode device, near 0.11 V
-M2          sg13_lv_nmos   4.08    1.0     2        Request, gm/ID 20.5   Upper device, 3.0 times M1's W/L
-MP          sg13_lv_pmos   4.06    8.0     2        Request, gm/ID 5.7    Long load for A0, knee near 0.87 V
-CF          cap_cmim       1.15    1.15    1        Fixed ``cap``         Smallest MIM the rules allow, 2.17 fF
-MF          sg13_lv_nmos   0.58    8.0     1        Request, gm/ID 30.5   Long, so IF moves little with VDS
-MSN, MSP    sg13_lv_nmos,  0.3     0.13    1        Fixed ``mos``         Switch, on resistance far below C_BW
-            sg13_lv_pmos
-CBW         cap_cmim       3.1     3.1     1        Fixed ``cap``         15 fF
-MIN, MIP    sg13_lv_nmos,  0.3     0.13    1        Fixed ``mos``         Inverter for the switch
-            sg13_lv_pmos
-MH          sg13_lv_nmos   0.3     0.13    1        Fixed ``mos``         Holds C_BW at VSS while BWLIM is low
-==========  =============  ======  ======  =======  ====================  ======================================
+==========  ============  ======  ======  =======  ========================  ========================================
+Device      Model         W (um)  L (um)  Fingers  Set by                    Reason
+==========  ============  ======  ======  =======  ========================  ========================================
+M1          sg13_lv_nmos  1.0     0.75    1        Request, VGS 0.383 V      Lower self-cascode device in triode,
+                                                                             0.75 um2 for the baseline spread
+M2          sg13_lv_nmos  3.04    1.0     1        Request, gm/ID 19         Upper device, 2.3 times M1's W/L, one
+                                                                             finger for a small overlap to IN
+MP          sg13_lv_pmos  6.96    5.0     2        Request, gm/ID 9          Load, knee near 0.99 V at ss, -20 C
+CF          cap_cmim      1.15    1.15    1        Fixed ``cap``             Smallest MIM the rules allow, 2.17 fF
+MF          sg13_lv_nmos  1.19    8.0     1        Request, gm/ID 31.5       Long for a flat IF, wide for a small
+                                                                             threshold spread
+MSN         sg13_lv_nmos  0.51    0.13    1        Request, 4 uA at 20 mV    Switch, 5 kOhm at VGS 0.8 V
+MSP         sg13_lv_pmos  0.78    0.13    1        Request, 4 uA at 20 mV    Switch, 5 kOhm at VGS 0.8 V
+CBW         cap_cmim      2.5     2.5     1        Fixed ``cap``             C_BW, 9.8 fF
+MIN         sg13_lv_nmos  0.98    0.13    1        Request, 10 uA at 10 mV   Inverter for the switch, 1 kOhm
+MIP         sg13_lv_pmos  1.25    0.13    1        Request, 5 uA at 10 mV    Inverter for the switch, 2 kOhm
+MH          sg13_lv_nmos  0.98    0.13    1        Request, 10 uA at 10 mV   Holds C_BW at VSS while BWLIM is low,
+                                                                             1 kOhm
+==========  ============  ======  ======  =======  ========================  ========================================
+
+The first sizes of the cell, which the design review measured, were M1
+0.69/0.5 um, M2 4.08/1 um in two fingers, MP 4.06/8 um in two fingers at
+gm/ID 5.7, MF 0.58/8 um, a 3.1 um square CBW (14.9 fF) and fixed 0.3/0.13 um
+switches, inverter and hold device.
 
 The sizer's operating point of each request at tt, 27 C is below, from
-``build/sizes/csa.op.csv`` as ``make`` wrote it in the run of section 3.
-M1, M2 and MP carry the 2.5 uA of the load and MF carries IF. The
-voltages of MP are magnitudes.
+``build/sizes/csa.op.csv`` as the build of section 3 wrote it. M1,
+M2 and MP carry the 2.5 uA of the load and MF carries IF. The voltages of
+the PMOS devices are magnitudes.
 
 ========  ===========  =======  ======  ======  =======  =======  =======
 Device    gm/ID (1/V)  ID       W (um)  L (um)  Fingers  VGS (V)  VDS (V)
 ========  ===========  =======  ======  ======  =======  =======  =======
-M2        20.50        2.5 uA   4.08    1.0     2        0.292    0.294
-M1        12.71        2.5 uA   0.69    0.5     1        0.400    0.105
-MP        5.70         2.5 uA   4.06    8.0     2        0.679    0.800
-MF        30.50        4 nA     0.58    8.0     1        0.194    0.100
+M2        18.98        2.5 uA   3.04    1.0     1        0.298    0.300
+M1        11.77        2.5 uA   1.0     0.75    1        0.383    0.083
+MP        8.99         2.5 uA   6.96    5.0     2        0.542    0.820
+MF        31.49        4 nA     1.19    8.0     1        0.170    0.100
+MSN       4.82         4 uA     0.51    0.13    1        0.799    0.020
+MSP       3.09         4 uA     0.78    0.13    1        0.800    0.020
+MIN       2.11         10 uA    0.98    0.13    1        1.000    0.010
+MIP       1.60         5 uA     1.25    0.13    1        0.999    0.010
+MH        2.11         10 uA    0.98    0.13    1        1.000    0.010
 ========  ===========  =======  ======  ======  =======  =======  =======
 
 M1 is requested by VGS and not by gm/ID. As the lower device of the
-self-cascode it sits near the edge of triode, with 0.105 V across it, and
-its gate is IN, so its VGS is the input's level at the baseline, 0.40 V at
-tt, 27 C. MF carries the 4 nA of IF deep in weak inversion and is requested
-just under the gm/ID peak of its curve. Lower gm/ID means a higher current
-density, and a request at gm/ID 30 or lower would need a finger under the
-table's least 0.5 um (0.45 um at gm/ID 30 in a scratch call of the sizer on
-build/tables), so the request sits at 30.5.
+self-cascode it sits in triode, with 0.083 V across it, and its gate is IN,
+so its VGS is the input's level at the baseline, 0.383 V at tt, 27 C. Its
+gate of 0.75 um2 against the first 0.35 um2 cuts the baseline spread. A
+scratch 40-seed DC Monte Carlo of the stage alone (M1 and M2 with the kit's
+mos_tt_mismatch, an ideal 2.5 uA load, IN tied to OUT) gave 2.80 mV rms
+against 4.93 mV on the first sizes. That run was not kept. The kept figure
+is the 3.96 mV rms of section 3 on the whole extracted cell, and section 9
+gives 3.24 mV on the schematic.
 
-The self-cascode was chosen from a sweep of the stage alone on the hand
-sizes (M1 W 0.5 to 1 um and L 0.5 to 1.5 um, M2 W 3 and 4 um and L 0.6 to
-1 um, MP 4/8 um) as a DC transfer at ss, -20 C and ff, 27 C. The requests
-keep the operating point of those hand sizes. The figures below are from
-``tclsh benches/study/csa_stage.tcl build/sizes/csa.csv CORNER TEMP`` on
-this revision's sizes, one ngspice run on one thread a corner, with its
-deck and log in build/study/stage_CORNER_TEMP.
+The switch requests take OUT near its baseline as the source of both
+devices. For MSN that holds, with its gate at 1.2 V. MSP's gate is at VSS
+and its well at VDDA, so with OUT at 0.38 to 0.45 V its VGS is that level
+and not 0.8 V, and its source sits 0.75 to 0.82 V below its well. A scratch
+operating point of the charge bench with BWLIM set gave MSP 3.4 MOhm at
+tt, 27 C and 18 MOhm at ss, -20 C, against 4.3 and 10.2 kOhm for MSN, so
+the switch conducts through MSN alone. That script was not kept.
+
+MF carries the 4 nA of IF in weak inversion. Its request sits at gm/ID
+31.5, just under the top of its curve, where the current density is least
+and the device widest. IF follows MF's threshold (the design review, M2),
+and the wider gate spreads less. MP at gm/ID 9 and 5 um has a lower
+saturation voltage than the first load at gm/ID 5.7 and 8 um, which lifts
+the knee by about 110 mV (section 5). Its gm rose from about 14 to
+22.5 uS, so by hand its white noise current, the largest share at the
+output in the design review (M8), rises by about a quarter in rms. No noise
+run was made.
+
+The figures below are from ``tclsh benches/study/csa_stage.tcl
+build/sizes/csa.csv CORNER TEMP`` on this revision's sizes, one ngspice run
+on one thread a corner, with its deck and log in
+build/study/stage_CORNER_TEMP.
 
 ===============  =========  =========  =========
 Figure           ss, -20 C  tt, 27 C   ff, 27 C
 ===============  =========  =========  =========
-A0               201.1      124.8      101.8
-Baseline (V)     0.478      0.400      0.345
-Output knee (V)  0.879      0.872      0.886
+A0               101.2      72.0       64.1
+Baseline (V)     0.453      0.383      0.334
+Output knee (V)  0.988      0.980      0.987
 ===============  =========  =========  =========
 
 The knee is the output level where the stage gain has fallen to half of
-A0. Section 5 gives the output at 15000 e- against it. The same study on
-the hand sizes, with M2 in one 4 um finger, raised A0 to 232 at ss, -20 C
-and 112 at ff, 27 C, but the larger drain slowed the rise and cost
-1 mV/ke- of charge gain on the schematic. That study was not rerun on the
-requests, and M2's request keeps two fingers.
+A0. Section 5 gives the output at 15000 e- against it. A0 meets the plan's
+floor of 100 at ss, -20 C by 1.2 %, and falls to 72.0 at tt, 27 C and 64.1
+at ff, 27 C. The first sizes gave 201.1, 124.8 and 101.8. Most of the loss
+comes from the lower M2 to M1 ratio, since the first M1 and M2 with this
+revision's load still give 182.5 at ss, -20 C (section 4.1), and the rest
+from the shorter load.
+
+4.1 Alternatives weighed
+------------------------
+
+``benches/study/csa_alternatives.tcl`` writes a size table for each
+alternative below, equal to build/sizes/csa.csv except in M1 and M2, fills
+netlists/csa.spice with it and runs it on the schematic. One ngspice run an
+alternative sources in turn the headroom bench at 15000 e- with BWLIM low,
+the charge bench at 2000 e- with BWLIM low and set, and the stage deck of
+the study above. An operating point of the charge bench gives M2's
+gate-drain overlap and CF. The runner fails on any missing figure. The
+figures are from ``tclsh benches/study/csa_alternatives.tcl
+build/sizes/csa.csv ss -20 build/study/alternatives``, which wrote its table
+to ``build/study/alternatives/report_ss_-20.txt``. All five keep this
+revision's MP, MF and switches.
+
+=======  ========  ===========  =============  ========  =====  ========  =====  =======  ======
+Name     M1        M2           Gain (mV/ke-)  Headroom  A0     Baseline  Knee   Overlap  Cf eff
+         (um)      (um)         BWLIM 0 / 1    (mV)             (V)       (V)    (fF)     (fF)
+=======  ========  ===========  =============  ========  =====  ========  =====  =======  ======
+first    0.69/0.5  4.08/1 x 2   27.35 / 24.92  43.7      182.5  0.478     0.958  2.02     4.39
+chosen   1/0.75    3.04/1       27.06 / 24.63  99.2      101.2  0.453     0.988  1.81     4.17
+input    2/1       3.04/1       24.20 / 22.20  199.0     59.5   0.417     1.012  1.81     4.17
+wide     1/0.75    4.08/1 x 2   26.12 / 23.84  111.3     114.1  0.452     0.984  2.02     4.39
+narrow   1/0.75    2.5/1        28.20 / 25.53  83.3      83.2   0.456     0.995  1.49     3.85
+=======  ========  ===========  =============  ========  =====  ========  =====  =======  ======
+
+Cf eff is CF at the wcs capacitors (2.37 fF) and M2's overlap, with no
+wiring. The schematic has no wiring loss, so its gain is higher and its
+headroom lower than the extracted cell's in section 5 (99.2 against
+137.1 mV for the chosen sizes). The table reads as follows.
+
+- The first sizes with the new load keep the highest A0, but the small
+  input device rests 25 mV higher, and the output at 15000 e- comes within
+  44 mV of the knee.
+- A larger input device of 2 um2 rests 36 mV lower and doubles the
+  headroom, but its gate at IN costs 11 % of gain, and the M2 to M1 ratio
+  of 1.5 takes A0 to 59.5, under the plan's floor.
+- M2 widened back to 4.08 um in two fingers raises A0 to 114 and the
+  headroom by 12 mV, and its overlap of 2.02 fF costs 3.5 % of gain and
+  leaves the drawn MIM 54 % of the feedback.
+- M2 narrowed to 2.5 um, the narrower upper device of the design review's
+  M4, gives the MIM 61 % of the feedback and 4 % more gain, but A0 falls to
+  83 at ss, -20 C, under the plan's floor, and the headroom by 16 mV.
+
+The chosen M2 of 3.04 um sits where A0 just holds the floor at ss, -20 C,
+with the MIM at 57 % of the schematic's feedback. A scratch sweep of seven
+M1 sizes against seven M2 sizes with a parasitic estimate showed the same
+trade before these sizes were chosen. It was not kept, and the table above
+stands in its place.
 
 5 Headroom at 15000 e-
 ======================
@@ -165,33 +263,32 @@ The headroom bench ``benches/headroom.sp`` puts 15000 e- into the extracted
 csa and finds the knee of a second copy swept open loop, with its MF held
 off. signoff runs it as the project's row csa_headroom, which asks for at
 least 100 mV between the peak and the knee. The figures below are from the
-bench's logs under build/signoff/pixel/spec/headroom in the same ``make``
-run as section 3. Baseline, peak and knee are taken with BWLIM low.
+bench's logs under build/signoff/pixel/spec/headroom in the run of
+section 3. Baseline, peak and knee are taken with BWLIM low.
 
 =========  =========  ========  ========  ========  ==========  ==========
 Corner     Temp (C)   Baseline  Peak      Knee      Headroom    Headroom
                       (V)       (V)       (V)       BWLIM 0     BWLIM 1
                                                     (mV)        (mV)
 =========  =========  ========  ========  ========  ==========  ==========
-tt         -20        0.421     0.799     0.892     93          118
-tt         27         0.400     0.767     0.872     105         130
-ss         -20        0.478     0.850     0.880     30          54
-ss         27         0.457     0.819     0.859     40          64
-ff         -20        0.367     0.748     0.905     157         182
-ff         27         0.346     0.715     0.886     170         194
+tt         -20        0.402     0.804     0.996     192         216
+tt         27         0.383     0.771     0.980     210         233
+ss         -20        0.453     0.851     0.988     137         161
+ss         27         0.435     0.820     0.973     154         177
+ff         -20        0.353     0.758     1.003     244         269
+ff         27         0.335     0.725     0.987     262         286
 =========  =========  ========  ========  ========  ==========  ==========
 
-The row misses at 5 of 12 points, all four at ss and tt, -20 C with BWLIM
-low. The worst is ss, -20 C with BWLIM low at 29.8 mV, 70 mV short of the
-row. The swing at 15000 e- is 372 mV there, 24.8 mV/ke-, against 337 mV
-scaled from the 2000 e- gain of 22.5 mV/ke- in section 3, because the
-discharge loss is nearly fixed in mV. The CSA rests at the input device's
-VGS, and the design review (R12) asks for at least 120 mV more room, from a
-lower input VGS or a higher knee. The requests keep the operating point of
-the hand sizes, so that resizing is still to come, and the row stands in
-signoff/pending. ``make crossings`` runs the same bench at the corner
-crossings. On the layout of commit 3ef4d3b (doc/crossings.rst) the headroom
-came to 7 mV at ss, -20 C with bcs passives.
+The row is met at all 12 points, the least 137.1 mV at ss, -20 C with BWLIM
+low. Against the first sizes there, the knee rose from 0.879 to 0.988 V and
+the baseline fell from 0.478 to 0.453 V, 134 mV more room against the
+120 mV that the design review asks for (R12). The swing at 15000 e- is
+398 mV there, 26.5 mV/ke-, against 360 mV scaled from the 2000 e- gain of
+24.0 mV/ke- in section 3, because the discharge loss is nearly fixed in mV.
+
+``make crossings`` runs the same bench at the corner crossings, and the
+corner crossings page, section 3, gives at least 109 mV at ss, -20 C with
+bcs passives and the row met at all 14 of its points.
 
 6 Effective feedback capacitance
 ================================
@@ -201,36 +298,40 @@ of M2, which lies directly from IN to OUT, and the extracted IN-to-OUT
 coupling. M1's overlap lands on the middle node and does not count. The
 overlap below is cgdol of M2 in a scratch ngspice operating point at tt,
 27 C (cap_typ) of build/netlists/csa.spice with the bias of
-benches/charge.sp and BWLIM low. The wiring is the sum of the capacitors
-between the IN and OUT nets, their label pieces included, in
-build/signoff/pixel/netlists/csa.spice from the run of section 3.
+benches/charge.sp and BWLIM low. The script of that point was not kept,
+and the runner of section 4.1 prints the same figure at its corner. The
+wiring is the sum of the capacitors between the IN and OUT nets, their
+label pieces included, in build/signoff/pixel/netlists/csa.spice from the
+run of section 3.
 
 ==========================================  ============  ==========================
 Part                                        Value (fF)    Source
 ==========================================  ============  ==========================
-CF, 1.15 um square at 1.5 fF/um2 + edge     2.17          Kit's cap_cmim equation
-M2 gate-drain overlap (cgdol), 4.08 um      2.06          Operating point, tt, 27 C
-IN-to-OUT wiring                            0.58          Extracted netlist, R/C
-Effective Cf                                4.81
+CF, 1.15 um square at 1.5 fF/um2 + edge     2.168         Kit's cap_cmim equation
+M2 gate-drain overlap (cgdol), 3.04 um      1.840         Operating point, tt, 27 C
+IN-to-OUT wiring                            0.456         Extracted netlist, R/C
+Effective Cf                                4.464
 ==========================================  ============  ==========================
 
-The plan budgets 5.5 to 6 fF. The extracted netlist also loads IN (2.6 fF
-to VSS, 2.1 fF to the middle node, 1.5 fF to VF) and OUT, and those losses
-take the charge gain about 20 % below the schematic's, 21.8 against
-27.8 mV/ke- at tt, 27 C with BWLIM low (sections 3 and 9). CF was cut to
-the kit's smallest MIM on the hand sizes. With CF 1.5 um square, close to
-the plan's 5.5 fF, a scratch run of the charge bench on an earlier
-extraction of the hand-sized layout (0.52 fF of IN-to-OUT wiring) gave
-17.5 mV/ke- at ss, -20 C with BWLIM set. The MIM.f rule sets the smallest
-MIM at 1.30 um2, so the square is 1.15 um and not the PCell's 1.14 um.
+The drawn MIM carries 48.6 % of the effective feedback, against 45 % on the
+first sizes (2.17 of 4.81 fF, with 2.06 fF of overlap and 0.58 fF of
+wiring). The parasitic part fell from 2.64 to 2.30 fF, so it is still just
+over half (the design review, M4). The plan budgets 5.5 to 6 fF of
+effective feedback, and CF stays the kit's smallest MIM. The MIM.f rule
+sets the smallest MIM at 1.30 um2, so the square is 1.15 um and not the
+PCell's 1.14 um.
+
+The extracted netlist also loads IN, with 2.38 fF to VSS, 2.17 fF to the
+middle node and 1.57 fF to VF, and those losses take the charge gain 11.8 %
+below the schematic's, 23.0 against 26.1 mV/ke- at tt, 27 C with BWLIM low
+(sections 3 and 9). On the first sizes the loss was 21.6 %.
 
 7 Behavioural proof
 ===================
 
 The behavioural deck ``benches/behavioural/csa_behavioural.sp`` replaces the
 gain stage with a transconductor of 59 uS clipped at the 2.5 uA load current,
-with A0 = 100 (the floor the plan sets for ss, -20 C, and close to the
-stage's own worst of 101.8 at ff, 27 C in section 4), 10 fF at the output,
+with A0 = 100 (the floor the plan sets for ss, -20 C), 10 fF at the output,
 17 fF of input device and the 2.0 fF overlap of M2. CF is the kit's
 cap_cmim and MF and MFP are the kit's NMOS, so the discharge loss is real.
 It is a design aid, its ideal parts stay out of the signed-off cell, and it
@@ -239,10 +340,12 @@ temperature folders under build/behavioural). The threshold sits at 800 e-
 of the gain measured at 2000 e-, and the ToT fit runs over 1200, 2000, 3000,
 5000, 8000, 11000 and 15000 e-.
 
-The deck does not read build/sizes and keeps values of the hand sizes, MF
-and MFP 0.5/8 um and 2.0 fF of overlap, against 0.58/8 um and 2.06 fF in
-the sized cell. The figures of ``make behavioural`` below are from that
-deck at IF = 4 nA and C_BW = 15 fF, and were not rerun for this revision.
+The deck does not read build/sizes and keeps the hand sizes of the first
+cell. Its MF and MFP are 0.5/8 um, its overlap 2.0 fF and its C_BW 15 fF,
+against 1.19/8 um, 1.84 fF and 9.8 fF in the sized cell, and the stage's own
+A0 now runs from 64.1 to 101.2 (section 4), under the deck's 100 at tt and
+ff. ``make behavioural`` was run again on this revision and gave the
+figures below, the same as before, since the deck has not changed.
 
 =========  ==================  ===============  ============  =========
 Corner     Gain (mV/ke-)       1200 e- peak     ToT at 15 ke  INL (%)
@@ -262,22 +365,27 @@ mark with C_BW in, and the ToT non-linearity up to 15000 e- is 2.75 %. The
 CSA's own share of the time-walk, the threshold crossing of 1200 e- less
 that of 15000 e-, is 3.5 ns without C_BW and 5.8 ns with it. The same deck
 with MF at L = 2 um gives 4.5 % (``tclsh benches/behavioural/run.tcl ss -20
-FOLDER mfl=2``), which is why MF is 8 um long.
+build/study/behavioural_mfl2 mfl=2``, run again on this revision), which is
+why MF is 8 um long.
 
 At the IF ceiling of 10 nA (``tclsh benches/behavioural/run.tcl ss -20
-FOLDER ifeed=10n``) the gain falls to 24.7 and 21.8 mV/ke-, the ToT at
-15000 e- to 222 ns and the INL stays at 2.3 %.
+build/study/behavioural_if10 ifeed=10n``, run again on this revision) the
+gain falls to 24.7 and 21.8 mV/ke-, the ToT at 15000 e- to 222 ns and the
+INL stays at 2.3 %.
 
-The values chosen, with the cell's figures from sections 4 and 6, are:
+The same deck with the leakage OTA's input pair added is the subject of the
+behavioural loop page (Behavioural proof with the leakage OTA, section 1).
+
+The values of the sized cell, from sections 4 and 6, are listed below.
 
 ==========================  ==========================================
 Quantity                    Value
 ==========================  ==========================================
 Drawn CF                    2.17 fF (1.15 um x 1.15 um)
-Effective Cf                4.81 fF after extraction
-A0 of the stage             101.8 (ff, 27 C) to 201.1 (ss, -20 C)
-IF                          4 nA nominal from MFP, MF and MFP 0.58/8 um
-C_BW                        15 fF (3.1 um x 3.1 um)
+Effective Cf                4.46 fF after extraction
+A0 of the stage             64.1 (ff, 27 C) to 101.2 (ss, -20 C)
+IF                          4 nA nominal from MFP, MF and MFP 1.19/8 um
+C_BW                        9.8 fF (2.5 um x 2.5 um)
 ==========================  ==========================================
 
 8 Hand calculation of the gain
@@ -286,61 +394,89 @@ C_BW                        15 fF (3.1 um x 3.1 um)
 The charge bench's figure at tt, 27 C with BWLIM low on the schematic is
 compared with the hand value below in ``tests/charge.test``, which fails
 outside 25 %. The constants in ``tests/hand.tcl`` come from the operating
-point of the cell in that bench on the hand sizes (M2's overlap 2.02 fF,
-A0 122), and they and the hand values below were not refreshed for the
-requests. The loop loss takes the total input capacitance (50 fF detector,
-18.9 fF of the input devices less the 2.0 fF overlap already in Cf, and
-3.3 fF of MF's gate to source) over A0 times Cf. The output then rises with
-one pole of time constant tr while MF, saturated once OUT is a few UT above
-IN, drains Cf at the constant slope IF / Cf. The peak falls where the two
-slopes meet, at t = tr ln(V0 / (tr IF / Cf)), and is V0 less tr IF / Cf less
-the slope times t.
+point of the sized cell in that bench. Cf is 4.02 fF, the 2.17 fF of CF
+and 1.85 fF of M2's overlap. The input holds 73.7 fF, the 50 fF detector,
+6.7 fF of M1, 12.8 fF of M2 with its gate-source part scaled by the 0.75
+that the middle node leaves, and 4.2 fF of MF. A0 is 73.9, the load
+15.9 fF and the gm of M2 47.6 uS. The loop loss takes the input and Cf over
+A0 times Cf. The output then rises with one pole of time constant tr while
+MF, saturated once OUT is a few UT above IN, drains Cf at the constant
+slope IF / Cf. The peak falls where the two slopes meet, at
+t = tr ln(V0 / (tr IF / Cf)), and is V0 less tr IF / Cf less the slope
+times t.
 
-============================================  ===============
-Step                                          Value
-============================================  ===============
-Ideal gain, 2000 e- over 4.19 fF              38.3 mV/ke-
-Loop factor, 1 / (1 + 74.4 / (122 x 4.19))    0.873
-Step V0 at 2000 e-                            66.8 mV
-tr, 12.5 fF x 74.4 fF / (51 uS x 4.19 fF)     4.35 ns
-Discharge slope IF / Cf                       0.955 mV/ns
-Time of the peak                              12.1 ns
-Peak, 66.8 - 4.2 - 11.5 mV                    51.1 mV
-Hand gain                                     25.5 mV/ke-
-Bench gain, schematic, this revision          27.8 mV/ke-
-============================================  ===============
+================================================  ===============
+Step                                              Value
+================================================  ===============
+Ideal gain, 2000 e- over 4.02 fF                  39.8 mV/ke-
+Loop factor, 1 / (1 + 77.7 / (73.9 x 4.02))       0.793
+Step V0 at 2000 e-                                63.2 mV
+tr, 15.9 fF x 77.7 fF / (47.6 uS x 4.02 fF)       6.46 ns
+Discharge slope IF / Cf                           0.995 mV/ns
+Time of the peak                                  14.8 ns
+Peak, 63.2 - 6.4 - 14.7 mV                        42.1 mV
+Hand gain                                         21.0 mV/ke-
+Bench gain, schematic, this revision              26.1 mV/ke-
+================================================  ===============
 
-The bench gain is from the schematic run of section 9 and reads 9 % above
-the hand value. MF does not saturate at once, so the true return starts
-slower than IF / Cf.
+``tclsh tests/charge.test`` passed all 14 of its tests on this revision.
+Its two comparisons are below, each on the schematic at tt, 27 C with
+BWLIM low, the bench figures read from its logs under build/tests.
 
-``tests/study.test`` compares three more figures on the schematic at tt,
-27 C, each with its own tolerance. The same hand calculation at 15000 e-
-gives 477 mV of swing. The knee found by the headroom bench is compared
-with the stage study of section 4, and the dip when BWLIM connects C_BW
-(section 10) with charge sharing between C_BW (14.9 fF) and the OUT node,
-the 12.5 fF load plus Cf in series with the input, 16.5 fF in all. The
-bench figures below are from this revision's schematic netlist. The swing
-and the knee come from ``signoff sim signoff/pixel.toml headroom
---schematic --corner tt --at temp=27 --at bwlim=0 --out
-build/study/headroom_schematic`` and the dip from ``tclsh
-benches/study/bwlim_step.tcl build/netlists/csa.spice tt 27
-build/study/bwlim_step_schematic``.
+==========  ===========  ===========  =======  ===========
+IF          Hand         Bench        Ratio    Tolerance
+            (mV/ke-)     (mV/ke-)
+==========  ===========  ===========  =======  ===========
+4 nA        21.0         26.1         1.24     25 %
+0.4 nA      29.8         28.5         0.96     10 %
+==========  ===========  ===========  =======  ===========
 
-==============================  ==========  ==========  ===========
-Figure                          Hand or     Bench       Tolerance
+At 4 nA the bench reads 24 % above the hand value, just inside the test.
+At 0.4 nA, where the discharge takes little of the peak, the two agree
+within 4 %, so the gap lies in the hand model's discharge. MF does not
+saturate at once, and the true return starts slower than IF / Cf. From 0.4 to
+4 nA the hand model loses 17.5 mV more of the 2000 e- peak, and the bench
+loses 4.9 mV.
+
+``tests/study.test`` compares more figures on the schematic, each with its
+own tolerance. The same hand calculation at 15000 e- gives 440 mV of swing.
+The knee found by the headroom bench is compared with the stage study of
+section 4, and the dip when BWLIM connects C_BW (section 10) with charge
+sharing between C_BW (9.8 fF) and the OUT node, the 15.9 fF load plus Cf in
+series with the input, 19.7 fF in all. A fourth test runs two alternatives
+of section 4.1, the chosen sizes and the wide M2, and compares the ratio of
+their charge gains with the inverse ratio of their effective feedback. The
+two differ only in M2's width. By the loop factor, the wider M2's higher A0
+and its larger gate at IN move the ratio by about 2 %, so the test holds it
+to 5 %. The figures below are from
+``tclsh tests/study.test`` on this revision, the swing and the knee from
+its headroom run at tt, 27 C in build/tests/headroom_tt_27, the dip from
+its BWLIM step run in build/tests/bwlim_step and the gains from its
+alternatives run at ss, -20 C in build/tests/alternatives.
+
+==============================  ==========  ==========  ===========  ======
+Figure                          Hand or     Bench       Tolerance    Test
                                 study
-==============================  ==========  ==========  ===========
-Swing at 15000 e-               477 mV      444 mV      25 %
-Knee                            0.872 V     0.872 V     2 %
-Dip when BWLIM rises            -190 mV     -215 mV     25 %
-==============================  ==========  ==========  ===========
+==============================  ==========  ==========  ===========  ======
+Swing at 15000 e-               440 mV      427 mV      25 %         pass
+Knee                            0.980 V     0.980 V     2 %          pass
+Dip when BWLIM rises            -127 mV     -183 mV     25 %         fail
+Gain ratio, chosen over wide    1.051       1.036       5 %          pass
+==============================  ==========  ==========  ===========  ======
+
+The dip misses, at 1.44 times the hand value, and the test stays as a miss.
+The hand value counts C_BW alone, while the requested switches MSN and MSP
+and the hold device MH are wider than the first 0.3 um devices, and their
+channel charge and junctions on the C_BW node add to the step. A scratch
+run of the BWLIM step deck on a copy of build/netlists/csa.spice with the
+switches, the inverter and MH all at 0.3 um gave -146.9 mV, 1.15 times the
+hand value. That copy is not part of the project. The other 25 tests of the file passed.
 
 9 Schematic figures
 ===================
 
 ``signoff sim signoff/pixel.toml charge --schematic --at bwlim=0,1 --out
-build/study/charge_schematic`` runs the signoff bench on the schematic
+build/study/charge_schematic -j 2`` runs the signoff bench on the schematic
 netlist at the specification's corners (ss with wcs capacitors, ff with
 bcs). The figures below are from that command on this revision's sizes.
 The ``--out`` folder is emptied first and defaults to build/signoff/pixel,
@@ -350,13 +486,18 @@ so the command names its own folder to keep the sign-off run's logs.
 Corner     Temp (C)   Gain BWLIM 0    Gain BWLIM 1
                       (mV/ke-)        (mV/ke-)
 =========  =========  ==============  ==============
-tt         -20        28.7            25.2
-tt         27         27.8            24.4
-ss         -20        28.5            24.8
-ss         27         27.7            24.2
-ff         -20        28.7            25.4
-ff         27         27.7            24.6
+tt         -20        27.1            24.8
+tt         27         26.1            23.8
+ss         -20        27.1            24.6
+ss         27         26.1            23.7
+ff         -20        27.2            24.9
+ff         27         26.1            23.9
 =========  =========  ==============  ==============
+
+The same command ran the 480 mismatch samples of charge_gain_mismatch on
+the schematic, 21.52 to 28.42 mV/ke-. The baseline of the 40 samples
+spreads 3.24 mV rms at tt, 27 C and 3.49 mV rms at ss, -20 C with BWLIM low,
+as the command printed them.
 
 10 BWLIM step
 =============
@@ -365,29 +506,33 @@ BWLIM is a static setting. ``make bwlim-step`` extracts the csa with
 ``signoff extract`` and runs ``benches/study/bwlim_step.sp`` on it at tt,
 27 C through ``benches/study/bwlim_step.tcl``. BWLIM rises at 0.2 us and
 falls at 2.2 us. Recovery runs from the edge to the last time OUT leaves a
-1 mV band around its baseline of 0.400 V. The runner fails where OUT is not
+1 mV band around its baseline of 0.383 V. The runner fails where OUT is not
 back in that band by the end of a window.
 
 The figures below are from the two steps of ``make bwlim-step`` run by hand
-on this revision, ``signoff extract signoff/pixel.toml csa`` with ``--out``
-away from build/signoff/pixel and then ``tclsh benches/study/bwlim_step.tcl
+on this revision, ``signoff extract signoff/pixel.toml csa --out
+build/signoff/extract`` and then ``tclsh benches/study/bwlim_step.tcl
 build/extracted/csa.spice tt 27 build/study/bwlim_step``. That extraction
-is the same netlist as the one of section 3.
+is the same netlist as the one of section 3. The schematic column is from
+``tclsh benches/study/bwlim_step.tcl build/netlists/csa.spice tt 27
+build/study/bwlim_step_schematic``.
 
-=============  ===========  ===============  ===============
-Edge           Step (mV)    Overshoot (mV)   Recovery (ns)
-=============  ===========  ===============  ===============
-BWLIM rises    -261.8       +215.6           465
-BWLIM falls    -38.9        +27.6            34
-=============  ===========  ===============  ===============
+=============  ===========  ===============  =============  =============
+Edge           Netlist      Step (mV)        Overshoot      Recovery
+                                             (mV)           (ns)
+=============  ===========  ===============  =============  =============
+BWLIM rises    Extracted    -208.7           +228.7         437
+BWLIM falls    Extracted    -27.3            +5.0           77
+BWLIM rises    Schematic    -183.0           +150.9         324
+BWLIM falls    Schematic    -14.8            +0.8           0.2
+=============  ===========  ===============  =============  =============
 
 When BWLIM rises, C_BW comes from VSS and takes charge from OUT faster than
-the loop can answer, so OUT falls 262 mV below IN. MF then conducts with OUT
+the loop can answer, so OUT falls 209 mV below IN. MF then conducts with OUT
 as its source, and its VGS is larger by the dip, so it takes charge off IN.
-The loop returns OUT 216 mV above the baseline, as after a hit, and MF
-drains that charge at IF. This is why the recovery takes 465 ns and not the
-tens of nanoseconds that the charge-sharing step alone would suggest. The
-schematic gives -215 mV, +122 mV and 291 ns in the run of section 8. When
+The loop returns OUT 229 mV above the baseline, as after a hit, and MF
+drains that charge at IF. This is why the recovery takes 437 ns and not the
+tens of nanoseconds that the charge-sharing step alone would suggest. When
 BWLIM falls, MH pulls the open plate to VSS and only the switches' charge
 reaches OUT.
 
@@ -397,56 +542,88 @@ reaches OUT.
 The planted faults below are patches in tests/faults/ that signoff applies
 to a copy of the project. The first two must fail the charge_gain row, and
 the third must make ``make check-invariant`` print its miss. The figures
-are from the run of section 3.
+of the first two are from the run of section 3.
 
-=====================  ==========================================  =========================
+=====================  ==========================================  ===========================
 Fault                  Change                                      Result
-=====================  ==========================================  =========================
-drawn_cf_doubled       CF drawn as two 1.15 um squares, 4.3 fF     14.92 to 17.23 mV/ke-,
-                                                                   caught at 1 of 12 points
-effective_cf_doubled   CF drawn 2.05 um square, 6.6 fF             12.24 to 14.29 mV/ke-,
+=====================  ==========================================  ===========================
+drawn_cf_doubled       CF drawn as two 1.15 um squares, 4.3 fF     15.69 to 18.07 mV/ke-,
+                                                                   caught at 0 of 12 points
+effective_cf_doubled   CF drawn 2.05 um square, 6.6 fF             12.73 to 14.85 mV/ke-,
                                                                    caught at 12 of 12 points
-sizer_pmos_tables      The sizer reads every NMOS request from     Misses at M1 and MF at
-                       the PMOS table behind the header check      every corner, M2 refused,
-                                                                   caught
-=====================  ==========================================  =========================
+sizer_pmos_tables      The sizer reads every NMOS request from     Not judged, the command
+                       the PMOS table behind the header check      errored on the clean copy
+=====================  ==========================================  ===========================
 
-The first is the specification's fault as written. More than half of the
-effective feedback is M2's overlap and wiring, so doubling the drawn MIM
-raises the effective Cf from 4.8 to about 7.0 fF, and the gain stays above
-15 mV/ke- at 11 of the 12 points. It is caught only at ss, 27 C with BWLIM
-set, 0.08 mV/ke- under the row. A small change in the design can let it
-survive, and a narrower M2 that leaves the feedback to the MIM would widen
-the margin. The second nearly doubles the effective feedback and is caught
-everywhere.
+The first is the specification's fault as written, and it now survives at
+every point. Doubling the drawn MIM raises the effective Cf from 4.46 to
+about 6.6 fF, 1.49 times, and the gain falls by 1.34 times (23.0 to
+17.1 mV/ke- at tt, 27 C with BWLIM low), since the larger Cf also improves
+the loop factor. The least figure is 15.69 mV/ke- at ss, 27 C with BWLIM
+set, 0.69 mV/ke- over the row. On the first sizes it was caught at 1 of 12
+points. The resizing raised the gain with the smaller overlap and C_BW, and
+the parasitic part is still just over half of the feedback (section 6). It
+stands in signoff/pending as the listed miss pixel:faults:drawn_cf_doubled.
+The second nearly doubles the effective feedback and is caught everywhere.
 
-The third breaks the sizer and not the cell. The table that the patched
-sizer opens for an NMOS request still names sg13_lv_nmos, so the header
-check passes, and only the curves come from the PMOS table of the same
-corner and temperature. ``make check-invariant`` on the patched copy then
-misses at M1 and MF at all six corners and temperatures, worst by 146.5 %
-in the VGS of MF at ff, 27 C. M2 is refused, since it would need 13.86 um
-in two fingers of 6.93 um, over the tables' widest 5 um finger. MP, a PMOS
-request, still matches. signoff asks for the line ``miss
-sizer:invariant:csa.M1@tt_27`` and found it. On the clean copy the same
-command found 48 device points and no miss, the worst 1.6 % in the gds of
-M1 at ss, -20 C.
+The third breaks the sizer and not the cell. In the run of section 3 the
+command failed on the clean copy before the fault was applied. The clean
+check found 216 device points and one miss,
+sizer:invariant:leakage_loop.RL@ff_27, which the pending list did not hold,
+and its worst error was 5.3 % in the VGS of the same RL at tt, 27 C. signoff
+therefore reported an error and no result. The csa's 54 points on
+that clean copy have a worst error of 1.1 %, in the gds of M1 at -20 C.
+
+A scratch run gave the csa's share of the fault. The patch was applied to a
+copy of sizer/ under /tmp, and ``tclsh sizer/check_invariant.tcl
+ihp-sg13g2 build/tables FOLDER PENDING design/csa.tcl`` was run there with
+this project's tables and a copy of the pending list. It missed at 36 of
+the 54 points, every NMOS request (M1, M2, MF, MSN, MIN and MH) at all six
+corners and temperatures, worst by 194.7 % in the VGS of MF at ff, 27 C.
+The PMOS requests MP, MSP and MIP still match. It printed the line ``miss
+sizer:invariant:csa.M1@tt_27`` that the fault asks for. M2, refused on the
+first sizes, now gets a size and misses. That run is no sign-off figure and
+was not kept.
 
 12 Notes and open points
 ========================
 
-The charge and headroom benches draw VF from MFP on a second ``csa`` whose
-IN is tied to its OUT, so VF tracks the input device's VGS as the column
-bias will. MFP and the load mirror are kit devices in the benches, which
-signoff notes as devices in no layout. In this revision they are drawn as
-MF (0.58/8 um) and MP (4.06/8 um in 2 fingers). ``tests/charge.test`` holds
-MFP to MF's finger width and length and the load mirror to MP's in both
-benches, and ``tests/benches.test`` holds them to MF and MP in model, W, L
-and fingers in the charge, headroom and BWLIM step decks.
+The charge and headroom benches keep an inline copy of the column bias
+devices. The column bias cell (the column bias datasheet) is netlisted and
+not drawn, and signoff judges a bench on the schematic while any of its
+cells is undrawn. A bench that placed the column bias would therefore run
+the csa's schematic and not its extraction. Each bench therefore draws the load mirror (6.96/5 um in two fingers,
+as MP) and MFP (1.19/8 um, as MF) on a replica ``csa`` whose IN is tied to
+its OUT, so VF tracks the input device's VGS as the column bias will.
+signoff notes them as kit devices in no layout, two in each bench.
+``tests/charge.test`` holds MFP to MF's finger width and length and the
+load mirror to MP's in both benches, and ``tests/benches.test`` holds them
+to MF and MP in model, W, L and fingers in the charge, headroom and BWLIM
+step decks.
 
-The headroom row, the corner crossings (doc/crossings.rst) and the noise,
-time-walk and ToT rows stand in signoff/pending. The requests keep the
-operating point of the hand sizes, so the resizing for headroom, input
-matching and the MIM's share of the feedback stands there as well. The
-behavioural deck and the constants of ``tests/hand.tcl`` still hold
-figures of the hand sizes.
+signoff/pending holds the following rows that bear on the csa.
+
+=================================  ==============================================
+Row                                Subject
+=================================  ==============================================
+pixel:faults:drawn_cf_doubled      The drawn CF doubled survives (section 11)
+plan:cell:column_bias              The inline bias copy of the benches
+pixel:spec:enc                     The noise bench, with the load's noise
+pixel:spec:time_walk               The walk bench on the pixel top
+pixel:spec:tot_inl                 The tot bench on the pixel top
+plan:part:crossings                The other blocks at the corner crossings
+plan:part:guard_ring_check         The check of the csa's guard ring
+plan:part:views                    Symbol, LEF, model and datasheet views
+=================================  ==============================================
+
+The row pixel:spec:csa_headroom is no longer listed, and the pending list
+of this revision drops plan:crossings:csa_headroom, since the headroom is
+met at every corner (section 5) and crossing.
+
+Three findings of this datasheet stand outside the pending list. The BWLIM
+dip misses its hand value in tests/study.test (section 8). The stage's A0
+falls under the behavioural deck's 100 at tt and ff (section 4). MSP's
+request does not describe its operating point, and the switch conducts
+through MSN alone (section 4). The behavioural deck still holds the hand
+sizes (section 7), and the ToT slope spread from MF's threshold and the
+input device (the design review, M2) is not given here.

@@ -58,7 +58,7 @@ set csa $::hand::csa
 
 test hand-value {the hand calculation gives about 21 mV/ke-} -body {
     format %.1f [hand::gain $csa]
-} -result 21.0
+} -result 20.9
 
 # With IF at 0.4 nA the discharge, the crudest step of the hand model,
 # takes little of the peak, so this comparison is held to 10 %.

@@ -4,13 +4,13 @@
 
 # CSA constants at tt, 27 C, BWLIM low, from the operating point of the
 # schematic in the charge bench: drawn CF 2.17 fF, upper device overlap
-# 1.85 fF, input total 73.7 fF (50 fF detector, M1 6.7 fF, M2 12.8 fF with
+# 1.84 fF, input total 73.7 fF (50 fF detector, M1 6.7 fF, M2 12.8 fF with
 # its gate-source part scaled by the 0.75 that the middle node leaves, MF
-# 4.2 fF), A0 73.9 from the stage study, load 15.9 fF, gm of M2 47.6 uS,
+# 4.2 fF), A0 72.0 from the stage study, load 15.9 fF, gm of M2 47.6 uS,
 # IF 4 nA. CBW is 2.5 um square, 9.8 fF by the kit's cap_cmim equation.
 namespace eval ::hand {
-    variable csa [dict create feedback [expr {2.168e-15 + 1.853e-15}] input 73.7e-15 \
-        open_gain 73.9 load 15.9e-15 gm 47.6e-6 ifeed 4e-9]
+    variable csa [dict create feedback [expr {2.168e-15 + 1.840e-15}] input 73.7e-15 \
+        open_gain 72.0 load 15.9e-15 gm 47.6e-6 ifeed 4e-9]
     variable limit 9.8e-15
 }
 

@@ -142,4 +142,125 @@ test bwlim-step-no-netlist {the step runner fails on a missing netlist} -body {
     string match {*cannot read*absent.spice*} $message
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Alternatives study
+# ----------------------------------------------------------------------------
+
+set alternatives_script [file join $root benches study csa_alternatives.tcl]
+source $alternatives_script
+
+proc case_log {} {
+    global root
+    set channel [open [file join $root tests cases study_alternatives.log] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The case log with one piece changed, which must stand in it exactly once.
+proc damaged {from to} {
+    set log [case_log]
+    set first [string first $from $log]
+    if {$first < 0 || $first != [string last $from $log]} {
+        error "damaged: the case log does not hold '$from' once"
+    }
+    return [string replace $log $first [expr {$first + [string length $from] - 1}] $to]
+}
+
+proc summary {figures} {
+    dict with figures {}
+    format "%.2f %.2f %.1f %.1f %.3f %.3f %.2f %.2f" $gain_0 $gain_1 $headroom_mv \
+        $open_gain $baseline_v $knee_v $overlap_ff $feedback_ff
+}
+
+test alternatives-figures {the case log gives each figure from its own section} -body {
+    summary [::alternatives::figures [case_log]]
+} -result {27.06 24.63 99.2 101.2 0.453 0.988 1.81 4.17}
+
+# Each gain stands once in the case log, so the swap moves just these two.
+test alternatives-gains-in-order {the two charge sections are read apart, in either order} -body {
+    set first  "gain_mv_per_ke      =  2.70589e+01"
+    set second "gain_mv_per_ke      =  2.46339e+01"
+    damaged $first $first
+    damaged $second $second
+    set swapped [::alternatives::figures [string map [list $first $second $second $first] [case_log]]]
+    list [dict get $swapped gain_0] [dict get $swapped gain_1]
+} -result {2.46339e+01 2.70589e+01}
+
+test alternatives-missing-figure {a missing figure fails} -body {
+    ::alternatives::figures [damaged "headroom_mv = 99.2057\n" ""]
+} -returnCodes error -result {alternatives: section headroom: measure: headroom_mv is missing}
+
+test alternatives-figure-elsewhere {a figure printed only in another section fails} -body {
+    ::alternatives::figures [damaged "gain_mv_per_ke      =  2.46339e+01\n" ""]
+} -returnCodes error -result {alternatives: section charge_1: measure: gain_mv_per_ke is missing}
+
+test alternatives-garbled-figure {a figure that is no number fails} -body {
+    ::alternatives::figures [damaged "overlap_f = 1.80841E-15" "overlap_f = nan"]
+} -returnCodes error -result {alternatives: section feedback: measure: overlap_f is not a number: nan}
+
+test alternatives-missing-section {a log without the stage section fails} -body {
+    ::alternatives::figures [damaged "section stage\n" ""]
+} -returnCodes error -result {alternatives: the log has no section stage}
+
+test alternatives-section-twice {a section printed twice fails} -body {
+    ::alternatives::figures [damaged "section charge_1\n" "section charge_1\nsection charge_1\n"]
+} -returnCodes error -result {alternatives: section charge_1 is printed twice}
+
+test alternatives-unknown-section {a section the runner does not write fails} -body {
+    ::alternatives::figures [damaged "section stage\n" "section stages\n"]
+} -returnCodes error -result {alternatives: the log has an unknown section stages}
+
+test alternatives-empty-log {an empty log fails} -body {
+    ::alternatives::figures {}
+} -returnCodes error -result {alternatives: the log has no section headroom}
+
+test alternatives-variant-m2-only {the wide alternative changes M2 alone} -body {
+    set table [::sizes::read [file join $root build sizes csa.csv]]
+    set wide [::alternatives::variant $table wide]
+    set changed {}
+    dict for {name row} $table {
+        if {[dict get $wide $name] ne $row} {
+            lappend changed $name
+        }
+    }
+    list $changed [::alternatives::size $wide M2]
+} -result {M2 {4.08/1 x2}}
+
+test alternatives-variant-unknown {an unknown alternative fails} -body {
+    ::alternatives::variant [::sizes::read [file join $root build sizes csa.csv]] wider
+} -returnCodes error -result {alternatives: unknown alternative wider (known: first, chosen, input, wide, narrow)}
+
+test alternatives-variant-no-m2 {a size table without M2 fails} -body {
+    ::alternatives::variant [dict remove [::sizes::read [file join $root build sizes csa.csv]] M2] narrow
+} -returnCodes error -result {alternatives: the size table has no M2}
+
+test alternatives-no-sizes {the runner fails on a missing size table} -body {
+    list [catch {exec tclsh $alternatives_script [file join $root build sizes absent.csv] ss -20 \
+        [file join $root build tests alternatives]} message] [string match {*cannot read size table*absent.csv*} $message]
+} -result {1 1}
+
+# The 5 % of the comparison below, just inside and just past, both ways.
+test alternatives-tolerance-edges {within holds at 4.9 % and not at 5.1 %, both ways} -body {
+    list [within 1.049 1.0 0.05] [within 0.951 1.0 0.05] [within 1.051 1.0 0.05] [within 0.949 1.0 0.05]
+} -result {1 1 0 0}
+
+# The chosen and the wide alternative differ only in M2's width. Their gains
+# at 2000 e- with BWLIM low go inversely with the effective feedback on the
+# schematic, CF plus M2's overlap. The wider M2 also raises A0 and adds gate
+# capacitance at IN, which by the loop factor moves the ratio by about 2 %,
+# so the comparison is held to 5 %.
+test alternatives-gain-against-feedback {gain ratio of chosen and wide lies within 5 % of their feedback ratio} -body {
+    set folder [file join $root build tests alternatives]
+    exec tclsh $alternatives_script [file join $root build sizes csa.csv] ss -20 $folder chosen wide
+    foreach name {chosen wide} {
+        set channel [open [file join $folder ${name}_ss_-20 deck.log] r]
+        set found($name) [::alternatives::figures [read $channel]]
+        close $channel
+    }
+    set gains [expr {[dict get $found(chosen) gain_0] / [dict get $found(wide) gain_0]}]
+    set feedback [expr {[dict get $found(wide) feedback_ff] / [dict get $found(chosen) feedback_ff]}]
+    list [within $gains $feedback 0.05] [format %.3f [expr {$gains / $feedback}]]
+} -match glob -result {1 *}
+
 cleanupTests

@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# csa_alternatives.tcl    Self-cascode sizes weighed against the chosen ones
+# ----------------------------------------------------------------------------
+
+namespace eval ::alternatives {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable kit  ihp-sg13g2
+
+    # M1 and M2 of each alternative as W, L and fingers. The chosen one is
+    # the size table as given, and the others change only these devices.
+    variable choices {
+        first   {M1 {0.69 0.5  1}  M2 {4.08 1    2}}
+        chosen  {}
+        input   {M1 {2.0  1    1}}
+        wide    {M2 {4.08 1    2}}
+        narrow  {M2 {2.5  1    1}}
+    }
+
+    # Figures each section of the log must print once.
+    variable wanted {
+        headroom  {baseline_v peak_v knee_v headroom_mv}
+        feedback  {overlap_f mim_f}
+        charge_0  {gain_mv_per_ke}
+        charge_1  {gain_mv_per_ke}
+        stage     {baseline_v open_gain knee_v}
+    }
+}
+
+source [file join $::alternatives::root sizer sizes.tcl]
+source [file join $::alternatives::root benches measure.tcl]
+source [file join $::alternatives::root benches spice.tcl]
+
+# ----------------------------------------------------------------------------
+# Size tables
+# ----------------------------------------------------------------------------
+
+proc ::alternatives::variant {table name} {
+    variable choices
+    if {![dict exists $choices $name]} {
+        error "alternatives: unknown alternative $name (known: [join [dict keys $choices] {, }])"
+    }
+    foreach device {M1 M2} {
+        if {![dict exists $table $device]} {
+            error "alternatives: the size table has no $device"
+        }
+    }
+    dict for {device size} [dict get $choices $name] {
+        lassign $size w l fingers
+        set model [dict get $table $device model]
+        dict set table $device [::sizes::row $device $model $w $l $fingers 1]
+    }
+    return $table
+}
+
+proc ::alternatives::card {table name} {
+    set row [dict get $table $name]
+    return "[dict get $row model] [::sizes::parameters $row]"
+}
+
+proc ::alternatives::size {table name} {
+    set row [dict get $table $name]
+    set text "[::sizes::format_number [dict get $row w_um]]/[::sizes::format_number [dict get $row l_um]]"
+    if {[dict get $row fingers] > 1} {
+        append text " x[dict get $row fingers]"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+proc ::alternatives::contents {path} {
+    if {![file readable $path]} {
+        error "alternatives: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::alternatives::write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Each bench is a circuit file of its own, sourced in turn by one ngspice
+# run. The headroom bench goes first, because its control block reads its
+# peak from the plot tran1, and any earlier run would take that name.
+proc ::alternatives::deck {folder table corner temp} {
+    variable root
+    variable kit
+    set header [join [spice::header $corner $temp] \n]
+    set netlist [file join $folder csa.spice]
+    write $netlist [::sizes::fill [contents [file join $root netlists csa.spice]] $table $kit]
+    set include ".include $netlist"
+
+    foreach bwlim {0 1} {
+        write [file join $folder charge_$bwlim.cir] [join [list "* charge, bwlim $bwlim" $header \
+            ".param vdd=1.2 bwlim=$bwlim" $include [spice::body [file join $root benches charge.sp]]] \n]
+    }
+    write [file join $folder headroom.cir] [join [list "* headroom, bwlim 0" $header \
+        ".param vdd=1.2 bwlim=0" $include [spice::body [file join $root benches headroom.sp]]] \n]
+
+    # The stage alone, swept open loop, with the baseline where OUT equals IN.
+    write [file join $folder stage.cir] [join [list "* gain stage" $header \
+        "vdda vdda 0 1.2" \
+        "ibp  vbp  0 2.5u" \
+        "xmpb vbp vbp vdda vdda [card $table MP]" \
+        "xmp  out vbp vdda vdda [card $table MP]" \
+        "xm1  mid in 0 0 [card $table M1]" \
+        "xm2  out in mid 0 [card $table M2]" \
+        "vin  in 0 0.4" \
+        ".control" \
+        "dc vin 0.2 0.7 0.0005" \
+        "let difference = v(out) - v(in)" \
+        "meas dc baseline_v when difference = 0" \
+        "let slope = -deriv(v(out))" \
+        "meas dc open_gain find slope when difference = 0" \
+        "let half = open_gain / 2" \
+        "meas dc knee_v find v(out) when slope = half cross = 1" \
+        ".endc" \
+        ".end"] \n]
+
+    return [join [list "* csa alternative at $corner, $temp C" \
+        ".control" \
+        "echo \"section headroom\"" \
+        "source headroom.cir" \
+        "echo \"section feedback\"" \
+        "source charge_0.cir" \
+        "op" \
+        "let overlap = @n.xcsa.xm2.nsg13_lv_nmos\[cgdol\]" \
+        "let mim = @c.xcsa.xcf.c1\[capacitance\]" \
+        "echo \"overlap_f = \$&overlap\"" \
+        "echo \"mim_f = \$&mim\"" \
+        "echo \"section charge_0\"" \
+        "run" \
+        "echo \"section charge_1\"" \
+        "source charge_1.cir" \
+        "run" \
+        "echo \"section stage\"" \
+        "source stage.cir" \
+        "echo \"section end\"" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# The log is cut at its section lines, and each part must print its own
+# figures once. A figure printed in another part does not count.
+proc ::alternatives::sections {log} {
+    variable wanted
+    set parts {}
+    set current {}
+    foreach line [split $log \n] {
+        if {[regexp {^section (\w+)\s*$} $line -> name]} {
+            if {$name ni [concat [dict keys $wanted] end]} {
+                error "alternatives: the log has an unknown section $name"
+            }
+            if {[dict exists $parts $name]} {
+                error "alternatives: section $name is printed twice"
+            }
+            set current $name
+            dict set parts $name {}
+            continue
+        }
+        if {$current ne {}} {
+            dict append parts $current "$line\n"
+        }
+    }
+    foreach name [concat [dict keys $wanted] end] {
+        if {![dict exists $parts $name]} {
+            error "alternatives: the log has no section $name"
+        }
+    }
+    return $parts
+}
+
+proc ::alternatives::figures {log} {
+    variable wanted
+    set parts [sections $log]
+    set found {}
+    dict for {section names} $wanted {
+        if {[catch {measure::require [measure::values [dict get $parts $section]] $names} values]} {
+            error "alternatives: section $section: $values"
+        }
+        foreach name $names value $values {
+            dict set found $section.$name $value
+        }
+    }
+    return [dict create \
+        gain_0      [dict get $found charge_0.gain_mv_per_ke] \
+        gain_1      [dict get $found charge_1.gain_mv_per_ke] \
+        headroom_mv [dict get $found headroom.headroom_mv] \
+        peak_v      [dict get $found headroom.peak_v] \
+        knee_v      [dict get $found stage.knee_v] \
+        baseline_v  [dict get $found stage.baseline_v] \
+        open_gain   [dict get $found stage.open_gain] \
+        overlap_ff  [expr {[dict get $found feedback.overlap_f] * 1e15}] \
+        feedback_ff [expr {([dict get $found feedback.mim_f] + [dict get $found feedback.overlap_f]) * 1e15}]]
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+proc ::alternatives::report {rows} {
+    set form "%-8s  %-9s  %-9s  %6s  %6s  %8s  %6s  %8s  %6s  %7s  %7s"
+    set lines [list \
+        [format $form Name M1 M2 "Gain 0" "Gain 1" Headroom A0 Baseline Knee Overlap "Cf eff"] \
+        [format $form {} {} {} mV/ke- mV/ke- mV {} V V fF fF]]
+    foreach row $rows {
+        lassign $row name first second figures
+        dict with figures {}
+        lappend lines [format "%-8s  %-9s  %-9s  %6.2f  %6.2f  %8.1f  %6.1f  %8.3f  %6.3f  %7.2f  %7.2f" \
+            $name $first $second $gain_0 $gain_1 $headroom_mv $open_gain $baseline_v $knee_v \
+            $overlap_ff $feedback_ff]
+    }
+    return [join $lines \n]
+}
+
+proc ::alternatives::main {arguments} {
+    variable choices
+    if {[llength $arguments] < 4} {
+        puts stderr "usage: tclsh csa_alternatives.tcl SIZES.csv CORNER TEMP FOLDER ?ALTERNATIVE ...?"
+        exit 2
+    }
+    set names [lassign $arguments sizes corner temp folder]
+    if {[llength $names] == 0} {
+        set names [dict keys $choices]
+    }
+
+    if {[catch {
+        set table [::sizes::read $sizes]
+        set rows {}
+        foreach name $names {
+            set variant [variant $table $name]
+            set place [file normalize [file join $folder ${name}_${corner}_$temp]]
+            file delete -force $place
+            file mkdir $place
+            set ::sizes::table $variant
+            ::sizes::write [file join $place csa.csv]
+            set log [spice::run $place deck [deck $place $variant $corner $temp]]
+            lappend rows [list $name [size $variant M1] [size $variant M2] [figures $log]]
+        }
+        set text [report $rows]
+    } message]} {
+        puts stderr "csa_alternatives.tcl: $message"
+        exit 1
+    }
+
+    write [file join $folder report_${corner}_$temp.txt] "corner = $corner\ntemp = $temp\n$text"
+    puts "$corner $temp C, schematic"
+    puts $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    ::alternatives::main $argv
+}

@@ -94,6 +94,8 @@ The other targets build one stage each.
 | `make layouts` | build/gds/CELL.gds |
 | `make signoff` | build/signoff/pixel/ |
 | `make behavioural` | The behavioural CSA deck at six corners, in build/behavioural/ |
+| `make behavioural-loop` | The behavioural CSA deck with the leakage OTA's pair at ss, -20 C and tt, 27 C, in build/behavioural_loop/ |
+| `make alternatives` | The csa's M1 and M2 alternatives weighed on the schematic at ss, -20 C, in build/study/alternatives/ |
 | `make budget` | Times the charge bench and a 1 us ToT run on the extracted CSA, in build/budget/ |
 | `make crossings` | Runs the drawn cells' shortest benches at the corner crossings and writes doc/crossings.rst |
 | `make bwlim-step` | Measures the step on the CSA output when BWLIM switches, on the extracted CSA, in build/study/bwlim_step/ |
@@ -101,7 +103,7 @@ The other targets build one stage each.
 | `make bench-sizer` | Times the build of every table on two cores and 1000 requests, and writes the figures into doc/sizer.rst |
 | `make clean` | Removes build/ |
 
-A new cell is added to CELLS in the Makefile, with its design file, netlist template and layout script under the same name.
+A new cell is added to CELLS in the Makefile, with its design file and netlist template under the same name, and to DRAWN once its layout script exists.
 
 ## 6 Tests
 
