@@ -21,7 +21,7 @@ LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SIZER    := sizer/sizes.tcl sizer/sizer.tcl sizer/tables.tcl
 TABLES_BUILT := build/tables/complete
 
-.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives budget crossings bwlim-step views clean
+.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread budget crossings bwlim-step views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -76,6 +76,11 @@ views/%.png: build/gds/%.gds layout/view.py
 # The csa's M1 and M2 alternatives at ss, -20 C on the schematic.
 alternatives: build/sizes/csa.csv
 	tclsh benches/study/csa_alternatives.tcl build/sizes/csa.csv ss -20 build/study/alternatives
+
+# signoff ends a part whose row misses with exit 1, which the runner takes
+# as a finding. It fails on any missing figure or sample.
+tot-spread: $(NETLISTS)
+	tclsh benches/study/tot_spread.tcl build/study/tot_spread $(JOBS)
 
 # The extracted netlist is the one signoff simulates, written by its extract
 # command so that the timing runs see the same parasitics. Its logs go to a

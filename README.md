@@ -96,6 +96,7 @@ The other targets build one stage each.
 | `make behavioural` | The behavioural CSA deck at six corners, in build/behavioural/ |
 | `make behavioural-loop` | The behavioural CSA deck with the leakage OTA's pair at ss, -20 C and tt, 27 C, in build/behavioural_loop/ |
 | `make alternatives` | The csa's M1 and M2 alternatives weighed on the schematic at ss, -20 C, in build/study/alternatives/ |
+| `make tot-spread` | ToT spread at 15000 e- over 40 mismatch samples, whole and by part, in build/study/tot_spread/ |
 | `make budget` | Times the charge bench and a 1 us ToT run on the extracted CSA, in build/budget/ |
 | `make crossings` | Runs the drawn cells' shortest benches at the corner crossings and writes doc/crossings.rst |
 | `make bwlim-step` | Measures the step on the CSA output when BWLIM switches, on the extracted CSA, in build/study/bwlim_step/ |
