@@ -172,7 +172,17 @@ vds        Drain-source voltage, 0 to 1.2                       V
 vsb        Source-bulk voltage, 0 to 0.6                        V
 fingers    Optional number of fingers, 1 to 1000                none
 finger     Optional finger width, 0.5 to 5                      um
+count      Optional number of equal devices, 1 to 1000          none
 =========  ===================================================  ==========
+
+A count leaves the size alone and repeats the device in the size table's
+count column. The template filler writes a counted device as that many
+instance lines, NAME_1 to NAME_n. Where a template line writes a net as
+``A@B``, the copies are joined in series from net A to net B. Copy k of n
+then has ``A_B_(k-1)`` on its A side and ``A_B_k`` on its B side, and the
+ends of the chain are A and B themselves, so that a line such as
+``XRL DRIVE@GL DRIVE@GL GL@DRIVE VSS {{RL}}`` draws a chain of long devices
+with each gate on its terminal towards DRIVE.
 
 A design file sizes one cell with the lines below. The requests of a file
 take their corner and temperature from its corner line.
@@ -186,8 +196,8 @@ Line                                Meaning
 ``request NAME {FIELD VALUE ...}``  One device to size, without corner and
                                     temp
 ``group A B ...``                   Requests above that share a finger width
-``mos NAME MODEL W L FINGERS``      Fixed MOS size, such as a switch, with
-                                    an optional count after FINGERS
+``mos NAME MODEL W L FINGERS``      Fixed MOS size, with an optional count
+                                    after FINGERS
 ``cap NAME MODEL W L``              Fixed cap_cmim, with an optional count
 ``res NAME MODEL W L``              Fixed rppd, with an optional count
 ==================================  ========================================
