@@ -21,7 +21,7 @@ LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SIZER    := sizer/sizes.tcl sizer/sizer.tcl sizer/tables.tcl
 TABLES_BUILT := build/tables/complete
 
-.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread budget crossings bwlim-step views clean
+.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread loop budget crossings bwlim-step views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -76,6 +76,13 @@ views/%.png: build/gds/%.gds layout/view.py
 # The csa's M1 and M2 alternatives at ss, -20 C on the schematic.
 alternatives: build/sizes/csa.csv
 	tclsh benches/study/csa_alternatives.tcl build/sizes/csa.csv ss -20 build/study/alternatives
+
+# The leakage loop at six corners, the two-hit transient and the gain
+# that the loop costs, each on the schematic netlists.
+loop: $(NETLISTS)
+	tclsh benches/loop/corners.tcl build/netlists build/loop/corners
+	tclsh benches/loop/two_hit.tcl build/netlists build/loop/two_hit
+	tclsh benches/loop/gain.tcl build/netlists build/loop/gain
 
 # signoff ends a part whose row misses with exit 1, which the runner takes
 # as a finding. It fails on any missing figure or sample.

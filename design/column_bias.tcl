@@ -28,5 +28,5 @@ group   MFR MFM
 request MFP {device nmos  l 8.0   gmid 31.5  id 4e-9     vds 0.10  vsb 0.38}
 
 # leakage loop gates
-request MTB {device pmos  l 8.0   gmid 20    id 5e-8     vds 0.3   vsb 0}
+request MTB {device pmos  l 8.0   gmid 20    id 5e-8     vds 0.55  vsb 0  finger 1.0  fingers 2}
 request MRD {device nmos  l 10    vgs  0.10  id 2.6e-10  vds 0.1   vsb 0.4}

@@ -1,0 +1,299 @@
+# ----------------------------------------------------------------------------
+# loop.test    Leakage loop runners, picks and hand values
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases]
+set scratch [file join $root build tests loop]
+source [file join $root benches measure.tcl]
+source [file join $root benches spice.tcl]
+source [file join $root benches loop loop.tcl]
+
+proc within {value reference tolerance} {
+    expr {abs($value / $reference - 1.0) < $tolerance}
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# ----------------------------------------------------------------------------
+# Cut netlist
+# ----------------------------------------------------------------------------
+
+test loop-cut-ports {the cut cell gains the ports OTA and BREAK} -body {
+    set path [loop::break_netlist [case loop_cell.spice] [file join $scratch cut.spice]]
+    lsearch -inline -regexp [split [loop::read_text $path] \n] {^\.subckt}
+} -result {.subckt leakage_loop IN OUT VB_LEAK VR_LEAK VDDA VSS OTA BREAK}
+
+test loop-cut-gate {MS takes its gate from BREAK and MM keeps OTA} -body {
+    set lines [split [loop::read_text [file join $scratch cut.spice]] \n]
+    list [lindex [lsearch -inline -regexp $lines {^XMS}] 2] [lindex [lsearch -inline -regexp $lines {^XMM}] 1]
+} -result {BREAK OTA}
+
+test loop-cut-no-ms {a cell without MS fails} -body {
+    loop::break_netlist [case loop_cell_no_ms.spice] [file join $scratch cut_no_ms.spice]
+} -returnCodes error -match glob -result {loop: *loop_cell_no_ms.spice has 1 leakage_loop lines and 0 MS lines, not one each}
+
+test loop-cut-ms-gate {an MS whose gate is not on OTA fails} -body {
+    loop::break_netlist [case loop_cell_ms_gate.spice] [file join $scratch cut_gate.spice]
+} -returnCodes error -match glob -result {loop: MS in *loop_cell_ms_gate.spice has its gate on DIODE, not on OTA}
+
+test loop-cut-ports-short {a cell line with five ports fails} -body {
+    loop::break_netlist [case loop_cell_ports.spice] [file join $scratch cut_ports.spice]
+} -returnCodes error -match glob -result {loop: *has no six-port leakage_loop line*}
+
+test loop-cut-missing {a missing netlist fails} -body {
+    loop::break_netlist [case loop_absent.spice] [file join $scratch cut_absent.spice]
+} -returnCodes error -match glob -result {loop: cannot read *loop_absent.spice}
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+test loop-staircase {the leakage holds each level for 40 s after a 1 s ramp} -body {
+    loop::staircase in {1e-9 0 1e-8}
+} -result {ileak  in  vss  pwl(0 1e-9 40 1e-9 41 0 80 0 81 1e-8)}
+
+test loop-settle-levels {a settling run of five levels fails before it runs} -body {
+    loop::settle [file join $::scratch settle_five] settle tt 27 {} {} {} in {0 1 2 3 4}
+} -returnCodes error -result {loop: the settling run holds one to four levels, not 5}
+
+test loop-settle-none {a settling run without levels fails} -body {
+    loop::settle [file join $::scratch settle_none] settle tt 27 {} {} {} in {}
+} -returnCodes error -result {loop: the settling run holds one to four levels, not 0}
+
+test loop-raw-levels {each time takes the first point at or after it} -body {
+    set found [loop::raw_values [case loop_settle.txt] {39.5 40}]
+    list [dict get $found 39.5 in] [dict get $found 40 xloop.gl]
+} -result {3.81e-01 9.3e-01}
+
+test loop-raw-voltages {only node voltages without a # reach the nodeset} -body {
+    dict keys [dict get [loop::raw_values [case loop_settle.txt] 0] 0]
+} -result {in xloop.gl}
+
+test loop-raw-nodeset {the nodeset names each node once} -body {
+    loop::nodeset [dict get [loop::raw_values [case loop_settle.txt] 0] 0]
+} -result ".nodeset v(in)=3.8e-01\n.nodeset v(xloop.gl)=9.0e-01"
+
+test loop-raw-late {a time after the last point fails} -body {
+    loop::raw_values [case loop_settle.txt] 80
+} -returnCodes error -match glob -result {loop: *loop_settle.txt ends before 80 s}
+
+test loop-raw-garbled {a value that is no number fails} -body {
+    loop::raw_values [case loop_settle_garbled.txt] 0
+} -returnCodes error -match glob -result {loop: *holds '9.1e-O1', which is no number}
+
+test loop-raw-cut {a raw file cut after its header fails} -body {
+    loop::raw_values [case loop_settle_cut.txt] 0
+} -returnCodes error -match glob -result {loop: *has a short or garbled value block}
+
+test loop-raw-no-values {a raw file without values fails} -body {
+    loop::raw_values [case loop_settle_no_values.txt] 0
+} -returnCodes error -match glob -result {loop: *is no ASCII raw file}
+
+test loop-clean-transient {an operating point from a transient start is refused} -body {
+    loop::clean_point [loop::read_text [case loop_transient_start.log]] "tt, 27 C, 10n"
+} -returnCodes error -result {loop: the operating point of tt, 27 C, 10n did not converge and fell back to a transient start}
+
+test loop-clean-newton {an operating point found by gmin stepping passes} -body {
+    loop::clean_point [loop::read_text [case loop_clean.log]] "tt, 27 C, 10n"
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+# |T| falls from 4 at 10 Hz to 0.25 at 100 Hz, so it crosses 1 half way on
+# log axes, at 31.62 Hz, where the phase is -80 degrees.
+test loop-margin {the crossing is interpolated on log axes} -body {
+    lassign [loop::margin [loop::gain_rows [case loop_gain.dat]]] dc unity margin
+    format "%.4g %.4g %.4g" $dc $unity $margin
+} -result {10 31.62 100}
+
+test loop-margin-edge {a gain starting just above 1 crosses} -body {
+    lassign [loop::margin [loop::gain_rows [case loop_gain_edge.dat]]] dc unity
+    expr {$unity > 1 && $unity < 1.01}
+} -result 1
+
+test loop-margin-low {a gain starting at 1 fails} -body {
+    loop::margin [loop::gain_rows [case loop_gain_low.dat]]
+} -returnCodes error -result {loop: the loop gain starts at 1, not above 1}
+
+test loop-margin-flat {a gain that never falls through 1 fails} -body {
+    loop::margin [loop::gain_rows [case loop_gain_flat.dat]]
+} -returnCodes error -result {loop: the loop gain never falls through 1}
+
+test loop-gain-garbled {a gain line with nan fails} -body {
+    loop::gain_rows [case loop_gain_garbled.dat]
+} -returnCodes error -match glob -result {loop: *holds 'nan', which is no number}
+
+test loop-gain-short {a gain line of three fields fails} -body {
+    loop::gain_rows [case loop_gain_short.dat]
+} -returnCodes error -match glob -result {loop: *has a line of 3 fields, not 4:*}
+
+test loop-gain-missing {a missing gain file fails} -body {
+    loop::gain_rows [case loop_gain_absent.dat]
+} -returnCodes error -match glob -result {loop: cannot read *loop_gain_absent.dat}
+
+# ----------------------------------------------------------------------------
+# Picks
+# ----------------------------------------------------------------------------
+
+test loop-pick-most {the greatest value wins in either order} -body {
+    list [loop::pick {a {x 1} b {x 2}} x most] [loop::pick {b {x 2} a {x 1}} x most]
+} -result {b b}
+
+test loop-pick-least {the least value wins in either order} -body {
+    list [loop::pick {a {x 1} b {x 2}} x least] [loop::pick {b {x 2} a {x 1}} x least]
+} -result {a a}
+
+test loop-pick-negative {a negative figure is compared by value} -body {
+    loop::pick {a {x -3} b {x 2}} x least
+} -result a
+
+test loop-pick-missing {a row without the figure fails} -body {
+    loop::pick {a {x 1} b {y 2}} x most
+} -returnCodes error -result {loop: b has no x}
+
+test loop-pick-garbled {a figure that is no number fails} -body {
+    loop::pick {a {x 1} b {x inf}} x most
+} -returnCodes error -result {loop: x of b is no number: inf}
+
+test loop-pick-mode {an unknown mode fails} -body {
+    loop::pick {a {x 1}} x worst
+} -returnCodes error -result {loop: pick takes most or least, not worst}
+
+test loop-pick-empty {no rows fail} -body {
+    loop::pick {} x most
+} -returnCodes error -result {loop: no row to pick x from}
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+
+# Each limit with a value just inside and just past it.
+foreach {figure inside past} {
+    pm_deg          60.01   59.99
+    tau_us          50.01   49.99
+    drop_uv         -999.9  -1000.1
+    own_na          199.9   200.1
+    tot_change_pct  -1.99   2.01
+    shift_mv        9.99    10.01
+    out_in_mv       -0.99   1.01
+    ugf_hz          999     1001
+} {
+    test loop-target-$figure "$figure is judged on both sides of its limit" -body {
+        list [loop::verdict $figure $inside] [loop::verdict $figure $past]
+    } -result {met missed}
+}
+
+test loop-target-unknown {a figure without a target fails} -body {
+    loop::verdict gain_loss_pct 5
+} -returnCodes error -result {loop: gain_loss_pct has no target}
+
+test loop-target-garbled {a target value that is no number fails} -body {
+    loop::verdict pm_deg nan
+} -returnCodes error -result {loop: pm_deg is no number: nan}
+
+# ----------------------------------------------------------------------------
+# Runs against hand values
+# ----------------------------------------------------------------------------
+
+set netlists [file join $root build netlists]
+testConstraint netlists [expr {[file exists [file join $netlists csa.spice]] &&
+    [file exists [file join $netlists column_bias.spice]] &&
+    [file exists [file join $netlists leakage_loop.spice]]}]
+
+# The corner runner at tt, 27 C, run once for the tests below.
+set corners {}
+if {[testConstraint netlists]} {
+    set folder [file join $scratch corners]
+    exec tclsh [file join $root benches loop corners.tcl] $netlists $folder tt 27
+    set corners [measure::values [loop::read_text [file join $folder report.txt]]]
+}
+
+proc figure {name} {
+    lindex [measure::require $::corners $name] 0
+}
+
+# MR's channel conductance at zero VDS is its forward current over UT, and
+# its copy MRD in the column carries IR = 0.26 nA at the same VGS.
+test loop-hand-mr {MR lies within 10 % of UT / IR} -constraints netlists -body {
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    within [expr {[figure tt_27_1n_mr_mohm] * 1e6}] [expr {$thermal / 0.26e-9}] 0.10
+} -result 1
+
+# CLP is 23 um square at the kit's 1.5 fF/um2, with MA's gate beside it.
+test loop-hand-tau {the low pass lies within 10 % of MR times CLP and MA's gate} -constraints netlists -body {
+    set capacitance [expr {23.0 * 23.0 * 1.5e-15 + [figure tt_27_1n_mb_cgg_ff] * 1e-15}]
+    within [expr {[figure tt_27_1n_tau_us] * 1e-6}] [expr {[figure tt_27_1n_mr_mohm] * 1e6 * $capacitance}] 0.10
+} -result 1
+
+# MA's gate current flows out of its gate, through MR into OUT, so OUTF
+# stands above OUT by MR times that current.
+test loop-hand-drop {the drop is minus MR times MA's gate current} -constraints netlists -body {
+    within [figure tt_27_1n_drop_uv] [expr {-[figure tt_27_1n_mr_mohm] * [figure tt_27_1n_ma_gate_pa]}] 0.10
+} -result 1
+
+# The tail's 50 nA, MC's 75 nA and MLD at twice ML.
+test loop-hand-current {the loop's own current lies within 10 % of 125 nA and twice ML} -constraints netlists -body {
+    within [figure tt_27_10n_own_na] [expr {125.0 + 2.0 * [figure tt_27_10n_ml_na]}] 0.10
+} -result 1
+
+# With one dominant pole the loop gain falls through 1 at its DC value
+# times that pole, found where it has fallen by the square root of 2.
+test loop-hand-ugf {the unity-gain frequency lies within 25 % of the DC gain times the pole} -constraints netlists -body {
+    set rows [loop::gain_rows [file join $scratch corners tt_27 10n loop_gain.dat]]
+    lassign [loop::margin $rows] dc unity
+    set pole {}
+    foreach row $rows {
+        if {[lindex $row 1] < $dc / sqrt(2.0)} {
+            set pole [lindex $row 0]
+            break
+        }
+    }
+    within $unity [expr {$dc * $pole}] 0.25
+} -result 1
+
+# The OUT-side low pass is the loop's second pole, and adds atan(f tau).
+test loop-hand-margin {the margin lies within 10 degrees of one pole and the low pass} -constraints netlists -body {
+    set unity [figure tt_27_10n_ugf_hz]
+    set lost  [expr {atan(2 * acos(-1) * $unity * [figure tt_27_10n_tau_us] * 1e-6) * 180 / acos(-1)}]
+    expr {abs([figure tt_27_10n_pm_deg] - (90.0 - $lost)) < 10.0}
+} -result 1
+
+# At the top level 1 nA is pushed into IN and ML still gives its least
+# current, so MF carries both back to OUT with OUT below IN by
+# UT ln(1 + I / IF), IF = 4 nA.
+test loop-hand-top {OUT - IN at the top level lies within 25 % of MF's reverse law} -constraints netlists -body {
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set current [expr {1e-9 + [figure tt_27_top_ml_na] * 1e-9}]
+    within [expr {[figure tt_27_top_out_in_mv] * 1e-3}] [expr {-$thermal * log(1.0 + $current / 4e-9)}] 0.25
+} -result 1
+
+test loop-shift-sense {the shift is OUT at 10 nA less OUT without leakage} -constraints netlists -body {
+    expr {abs([figure tt_27_shift_mv] - 1000.0 * ([figure tt_27_10n_baseline_v] - [figure tt_27_0_baseline_v])) < 1e-3}
+} -result 1
+
+test loop-corners-missing {the corner runner fails on a missing netlist folder} -body {
+    catch {exec tclsh [file join $root benches loop corners.tcl] [file join $scratch none] \
+        [file join $scratch corners_none] tt 27} message
+    string match {*cannot read*none*csa.spice*} $message
+} -result 1
+
+# 15000 e- is 2.40 fC, and MF drains what lies above the 20 mV level at
+# IF, less the rise, so the width is near the charge over IF.
+test loop-hand-tot {the first width lies within 25 % of 15000 e- over IF} -constraints netlists -body {
+    set folder [file join $scratch two_hit]
+    exec tclsh [file join $root benches loop two_hit.tcl] $netlists $folder
+    set report [measure::values [loop::read_text [file join $folder report.txt]]]
+    lassign [measure::require $report tot1_ns] width
+    within [expr {$width * 1e-9}] [expr {15000 * 1.602176634e-19 / 4e-9}] 0.25
+} -result 1
+
+cleanupTests

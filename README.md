@@ -12,7 +12,7 @@ The channel holds the blocks below.
 | --- | --- |
 | CSA | NMOS self-cascode gain stage with a PMOS current-source load, feedback capacitor Cf and discharge transistor MF |
 | Bandwidth limit | C_BW, switched onto the CSA output by a CMOS switch on pin BWLIM |
-| Leakage loop | Low-power OTA driving a PMOS into the CSA input, through a long-NMOS low pass |
+| Leakage loop | Low-power OTA with a gain-limiting diode, steering a PMOS ML into the CSA input through a subtraction stage and a long-NMOS low pass |
 | Pre-comparator | PMOS-input differential pair, CSA output against VTH, with diode-connected NMOS loads |
 | Trim DAC | 5-bit binary-weighted NMOS current cells steered into the pre-comparator loads, zero at code 15 |
 | Comparator | NMOS differential pair with a PMOS mirror load |
@@ -97,6 +97,7 @@ The other targets build one stage each.
 | `make behavioural-loop` | The behavioural CSA deck with the leakage OTA's pair at ss, -20 C and tt, 27 C, in build/behavioural_loop/ |
 | `make alternatives` | The csa's M1 and M2 alternatives weighed on the schematic at ss, -20 C, in build/study/alternatives/ |
 | `make tot-spread` | ToT spread at 15000 e- over 40 mismatch samples, whole and by part, in build/study/tot_spread/ |
+| `make loop` | The leakage loop at six corners, the two-hit transient and the gain it costs, in build/loop/ |
 | `make budget` | Times the charge bench and a 1 us ToT run on the extracted CSA, in build/budget/ |
 | `make crossings` | Runs the drawn cells' shortest benches at the corner crossings and writes doc/crossings.rst |
 | `make bwlim-step` | Measures the step on the CSA output when BWLIM switches, on the extracted CSA, in build/study/bwlim_step/ |
