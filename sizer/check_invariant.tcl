@@ -37,7 +37,7 @@ set rows   {}
 set errors {}
 foreach record $records {
     set label [dict get $record label]
-    if {[dict exists $record refused]} {
+    if {[dict exists $record refused] || [dict exists $record unforced]} {
         set row [::invariant::row $record]
         lappend rows $row
         puts "invariant: miss $row"

@@ -122,6 +122,9 @@ proc ::invariant::parse {log model sign} {
     return $point
 }
 
+# A drawn device whose drain junction leaks more than 0.1 % of its ID at
+# the request's VDS and VSB cannot be brought to its point, which is a miss
+# of that device and not a failed run.
 proc ::invariant::simulate {folder name result} {
     set device [::tables::device $::sizer::kit [dict get $result model]]
     set sign   [dict get $device sign]
@@ -130,7 +133,8 @@ proc ::invariant::simulate {folder name result} {
     set point  [parse $log $model $sign]
     set id     [dict get $result id]
     if {abs([dict get $point ids] - $id) > 1e-3 * $id} {
-        error "invariant: $name carried [dict get $point ids] A, not the [format %g $id] A forced ($folder)"
+        return [dict create unforced \
+            "its channel carries [dict get $point ids] A, not the [format %g $id] A forced at its drain ($folder)"]
     }
     return $point
 }
@@ -177,6 +181,10 @@ proc ::invariant::check_design {path folder} {
                 continue
             }
             set simulated [simulate [file join $folder $cell ${name}_${corner}_$temp] $name $predicted]
+            if {[dict exists $simulated unforced]} {
+                lappend records [dict create label $label unforced [dict get $simulated unforced]]
+                continue
+            }
             lappend records [dict create label $label predicted $predicted simulated $simulated \
                 errors [errors $predicted $simulated]]
         }
@@ -192,6 +200,10 @@ proc ::invariant::row {record} {
     if {[dict exists $record refused]} {
         return [format "%-40s The sizer gives no point: %s" \
             sizer:invariant:[dict get $record label] [dict get $record refused]]
+    }
+    if {[dict exists $record unforced]} {
+        return [format "%-40s The lone device misses its forced current: %s" \
+            sizer:invariant:[dict get $record label] [dict get $record unforced]]
     }
     set errors [dict get $record errors]
     set parts {}

@@ -201,6 +201,20 @@ test invariant-5.2 {a PMOS point is forced with the right signs} -constraints ta
     list [format %.4g [dict get $point ids]] [expr {[dict get $point vgs] > 0.3 && [dict get $point vgs] < 0.8}]
 } -result {1e-06 1}
 
+# A 579 um wide NMOS at 0.26 nA with its bulk 0.4 V under the source leaks
+# about 5 pA at its drain, 1.8 % of ID, so its channel misses the current.
+test invariant-5.3 {a device whose drain junction leaks past 0.1 % of ID gives no point} -constraints tables -body {
+    ::sizer::setup ihp-sg13g2 [file join $root build tables]
+    set result [dict create model sg13_lv_nmos w 578.84 l 10 fingers 116 id 2.6e-10 \
+        vds 0.1 vsb 0.4 vgs 0.1 corner tt temp 27]
+    set point [::invariant::simulate [file join $scratch leaky] leaky $result]
+    string match {its channel carries * A, not the 2.6e-10 A forced at its drain*} [dict get $point unforced]
+} -result 1
+
+test invariant-5.4 {a point that misses its forced current stands as a miss row} -body {
+    ::invariant::row [dict create label cell.MX@tt_27 unforced "its channel carries 2.55e-10 A"]
+} -match glob -result {sizer:invariant:cell.MX@tt_27 * The lone device misses its forced current: its channel carries 2.55e-10 A}
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
