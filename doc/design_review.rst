@@ -86,8 +86,11 @@ cover it.
        decades across corners.
      - Loop unity-gain frequency at most 1 kHz at ff, 27 C, CL at most
        0.5 pF, several long RL devices in series.
-     - Open: the AC loop bench at ff, 27 C and the leak bench at every
-       corner, with the leakage loop.
+     - ``make loop`` on the schematic (leakage loop datasheet, sections 4
+       and 8): RL is two NMOS of 0.5/10 um, CL 0.49 pF, and the unity-gain
+       frequency is at most 639 Hz, at ff, 27 C and 10 nA, with at least
+       69.1 degrees of margin at every corner. Open: the leak bench on the
+       pixel top.
    * - R8
      - high
      - The upper self-cascode device's Cgd lies from IN to OUT beside Cf and
@@ -95,14 +98,16 @@ cover it.
      - Effective feedback capacitance 5.5 to 6 fF, so the drawn cap_cmim is
        3 to 4 fF, and A0 at least 100 at ss, -20 C. As built, the extracted
        loading took more gain than planned, so CF is the kit's smallest MIM
-       (2.17 fF) and the effective Cf is 4.81 fF after extraction. A0 is 201
-       at ss, -20 C.
+       (2.17 fF). On the resized csa the effective Cf is about 4.5 fF and A0
+       is 101.2 at ss, -20 C (charge-sensitive amplifier datasheet, sections
+       4 and 6).
      - benches/behavioural/csa_behavioural.sp with the worst-corner A0 and
        Cgd. Row charge_gain on the extracted csa at every corner and
-       temperature with BWLIM 0 and 1, 19.5 to 22.5 mV/ke- in the ``make``
-       run of commit 3ef4d3b.
+       temperature with BWLIM 0 and 1, 20.89 to 23.97 mV/ke- in
+       ``signoff run signoff/pixel.toml`` on commit 9b7a68d.
        tests/charge.test compares the gain with the hand calculation of the
-       CSA datasheet.
+       CSA datasheet, within 25 % at 4 nA of IF and within 10 % at
+       0.4 nA.
    * - R9
      - medium
      - The VSB grid stopped at 0.4 V below MF and the PMOS pair, and a mirror
@@ -112,9 +117,11 @@ cover it.
        ID.
      - ``make check-invariant`` runs MF at VSB 0.4 V and the trial
        PAIR_VSB, a PMOS at VSB 0.45 V, within 0.6 %. tests/sizer.test
-       checks that a mirror group gets equal finger widths. Open: MF and
-       MFP as one group, with the column bias, and the tot bench at every
-       corner, with the pixel top.
+       checks that a mirror group gets equal finger widths. MFP in the
+       column bias repeats MF's request, since a group cannot span two
+       design files, and tests/benches.test holds it to MF's model, W, L,
+       fingers and count. Open: the tot bench at every corner, with the
+       pixel top.
    * - R10
      - low
      - Layout scripts in Python cannot read sizes written as Tcl, and sizes
@@ -141,10 +148,13 @@ cover it.
        CL, so ML sources more current and the next hit's ToT is short.
      - Tie every RL gate to its OTA-side terminal.
      - benches/study/rl_chain.sp at ff, 27 C on the bare chain (section 3).
-       Open: a two-hit transient at 10 nA leakage comparing both ToT values
-       and baselines, with the leakage loop.
+       Each RL gate of the leakage loop is tied towards the OTA, and the
+       two-hit transient of ``make loop`` at ff, 27 C and 10 nA gives a
+       second ToT 0.08 % under the first, with baselines of 0.33654 and
+       0.33651 V (leakage loop datasheet, section 5). Open: a sign-off
+       bench that holds it, with the pixel top.
 
-The open items stand in signoff/pending. S1 and S2 hold there as the rules
+The open items stand in signoff/pending. S1 and S2 hold there as the rows
 plan:case:tune_baseline and plan:case:rl_gate_tie.
 
 2 Case S1, baseline in the tune bench
@@ -288,15 +298,22 @@ the ToT, walk and noise benches.
        input device of 0.7 um x 0.5 um.
      - A larger input device, sized for matching and 1/f noise as well as
        gm.
-     - Open: part 2, with the 40-sample fixed-seed run of the resized CSA.
-       The row plan:part:csa_sizing of signoff/pending keeps it.
+     - Part 2: M1 is 1.0/0.75 um. Over the 40 fixed seeds the baseline
+       spreads 3.54 mV rms at tt, 27 C with the column bias and the loop in
+       (``make tot-spread``, ToT spread datasheet), and a larger device
+       costs more charge gain than the aim allows (charge-sensitive
+       amplifier datasheet, section 4.1).
    * - M2
      - high
      - IF follows MF's VGS, VF less IN, and IN follows the input device's
        threshold, so the ToT slope spreads with it.
      - Report the ToT slope spread, reduce the input device's mismatch and
        weigh a discharge that does not follow it.
-     - Open: part 2, ToT slope spread at 15000 e- at most 10 % rms.
+     - ``make tot-spread``: the ToT at 15000 e- spreads 22.0 % rms, the
+       input device 12.2 % and the column replica 11.8 % of it, against at
+       most 10 %. IN is MF's source, so each mV moves IF by 1/UT. The row
+       plan:target:tot_spread of signoff/pending keeps it, with a discharge
+       that does not follow IN as the way left.
    * - M3
      - medium
      - A 15000 e- signal comes 29 mV under the load's knee at ss, -20 C,
@@ -304,19 +321,20 @@ the ToT, walk and noise benches.
      - More room above the output at 15000 e-, shown at the crossings.
      - The headroom bench, benches/headroom.sp, as the project's row
        csa_headroom at every corner, temperature and BWLIM setting, and in
-       make crossings. On the csa sized by requests (commit 3ef4d3b) it
-       measures 29.8 mV at ss, -20 C and 7 mV at ss, -20 C with bcs
-       passives, so the row stands in signoff/pending until part 2 resizes
-       the CSA.
+       make crossings. On the resized csa (commit 9b7a68d) it measures
+       137.3 mV at ss, -20 C and 109 mV at ss, -20 C with bcs passives
+       (doc/crossings.rst).
    * - M4
      - medium
      - More than half of the effective feedback is parasitic, so the drawn
        CF doubled was expected to survive the charge_gain row.
      - Keep that fault as written and weigh a narrower upper device.
      - The fault drawn_cf_doubled of signoff/pixel.toml, beside
-       effective_cf_doubled. On the R/C extraction it gives 14.98 to 17.30
-       mV/ke- and is caught at 1 of 12 points, by 0.025 mV/ke-. The
-       narrower upper device is weighed in part 2.
+       effective_cf_doubled. On the resized csa it gives 15.68 to 18.06
+       mV/ke- and survives at all 12 points, a listed miss in
+       signoff/pending. M2 is narrowed to 3.04 um in one finger, and the
+       MIM carries about half of the effective feedback
+       (charge-sensitive amplifier datasheet, sections 4.1, 6 and 11).
    * - M5
      - high
      - With BWLIM low the C_BW node floats, the operating point needs the
@@ -331,7 +349,10 @@ the ToT, walk and noise benches.
        by +31 % and -19 % for plus and minus 1 nA.
      - The OTA compares OUT with IN, with an input offset of at most 1 mV
        rms.
-     - Open: part 2, the leakage loop.
+     - ``make loop``: the OTA compares OUT, through a low pass of at least
+       59.7 us, with IN. OUT - IN reaches -4.0 mV at 0 nA and +4.7 mV at
+       10 nA, against 1 mV, and stands in signoff/pending as
+       plan:target:loop_out_in (leakage loop datasheet, section 8).
    * - M7
      - medium
      - 0.5 fC injected onto OUT gives 20 mV for 1.2 ns, above the 17.6 mV
@@ -346,13 +367,15 @@ the ToT, walk and noise benches.
        leakage would take the worst case to 100 to 117 e-.
      - The noise bench uses the channel's own shaping, and the load is
        sized for lower noise.
-     - Open: part 4, the noise bench, and part 2, the load.
+     - Open: part 4, the noise bench. The load went to gm/ID 9 for the
+       headroom of R12, which raises its thermal noise, and no noise run of
+       the resized csa is kept yet.
 
 5 Findings on the revised plan
 ==============================
 
-The review of the revised plan gave R11 to R13. Each is open with the part
-that builds its block.
+The review of the revised plan gave R11 to R13. Their covering runs are
+below.
 
 .. list-table::
    :header-rows: 1
@@ -369,17 +392,27 @@ that builds its block.
        a model's gain from 21.9 to 7.3 mV/ke-.
      - Hold OUT's side of the OTA still with a low-pass of at least 50 us
        and at most about 100 MOhm, and count the IN-side capacitance.
-     - Open: part 2, the behavioural deck with the OTA and the charge, tot
-       and noise benches on the pixel with the loop.
+     - ``make behavioural-loop`` (doc/behavioural_loop.rst): the
+       3.1 um x 3.1 um pair on OUT cuts the deck's gain by 54 to 57 %, and
+       behind a 50 us low pass by 7.0 to 8.3 %. In the transistor loop MR
+       and CLP give at least 59.7 us with at most 64 uV of drop, and
+       ``make loop`` measures the gain lost to the loop at 6.7 to 8.0 % and
+       25 to 26 fF added at IN (leakage loop datasheet). Open: the charge,
+       tot and noise benches on the pixel with the loop.
    * - R12
      - high
      - With OUT held at IN the gain aim and the 100 mV headroom rule cannot
        both hold.
      - At least 120 mV more room, from a lower input VGS or a higher knee.
-     - The row csa_headroom (M3). Open: part 2.
+     - The row csa_headroom (M3), met at every corner: the load at gm/ID 9
+       raises the knee to about 0.99 V and the larger input device lowers
+       the baseline to 0.453 V at ss, -20 C, 134 mV more room than the
+       first CSA had (charge-sensitive amplifier datasheet, sections 4
+       and 5).
    * - R13
      - medium
      - A 1 kHz loop needs about 31 RL devices, but a hit's effect on the
        loop is mild.
      - Accept the loop by a two-hit transient, second ToT within 2 %.
-     - Open: part 2, the two-hit transient at ff, 27 C and 10 nA.
+     - The two-hit transient of ``make loop`` at ff, 27 C and 10 nA, second
+       ToT 0.08 % under the first (S2).
