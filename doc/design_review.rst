@@ -309,7 +309,7 @@ the ToT, walk and noise benches.
        threshold, so the ToT slope spreads with it.
      - Report the ToT slope spread, reduce the input device's mismatch and
        weigh a discharge that does not follow it.
-     - ``make tot-spread``: the ToT at 15000 e- spreads 22.0 % rms, the
+     - ``make tot-spread``: the ToT at 15000 e- spreads 22.1 % rms, the
        input device 12.2 % and the column replica 11.8 % of it, against at
        most 10 %. IN is MF's source, so each mV moves IF by 1/UT. The row
        plan:target:tot_spread of signoff/pending keeps it, with a discharge

@@ -136,7 +136,7 @@ The design aids below give the figures of the issue's targets that signoff does 
 | Target | Result | Document |
 | --- | --- | --- |
 | csa headroom at the corner crossings | At least 109 mV | doc/crossings.rst |
-| ToT spread at 15000 e-, 40 samples at tt, 27 C, loop in | 22.0 % rms against at most 10 %, pending | doc/tot_spread.rst |
+| ToT spread at 15000 e-, 40 samples at tt, 27 C, loop in | 22.1 % rms against at most 10 %, pending | doc/tot_spread.rst |
 | Leakage loop, 0 to 10 nA at six corners | Carried, margin at least 69.1 degrees, OUT - IN up to 4.7 mV against 1 mV, pending | doc/leakage_loop.rst |
 | Two hits 50 us apart at 10 nA, ff, 27 C | Second ToT 0.08 % under the first | doc/leakage_loop.rst |
 | Gain lost to the loop | 6.7 to 8.0 % | doc/leakage_loop.rst |
