@@ -14,7 +14,8 @@ request M2  {device nmos  l 1.0   gmid 19    id 2.5e-6  vds 0.300  vsb 0.083}
 request M1  {device nmos  l 0.75  vgs  0.383 id 2.5e-6  vds 0.083  vsb 0}
 
 # current-source load
-# gm/ID 9 lifts the knee about 90 mV above the first load's gm/ID 5.7.
+# gm/ID 9, against the first load's 5.7, lowers its saturation voltage
+# and lifts the knee with it.
 request MP  {device pmos  l 5.0   gmid 9     id 2.5e-6  vds 0.82   vsb 0      fingers 2}
 
 # feedback and discharge
