@@ -29,6 +29,7 @@ namespace eval ::alternatives {
 source [file join $::alternatives::root sizer sizes.tcl]
 source [file join $::alternatives::root benches measure.tcl]
 source [file join $::alternatives::root benches spice.tcl]
+source [file join $::alternatives::root benches study csa_stage.tcl]
 
 # ----------------------------------------------------------------------------
 # Size tables
@@ -50,11 +51,6 @@ proc ::alternatives::variant {table name} {
         dict set table $device [::sizes::row $device $model $w $l $fingers 1]
     }
     return $table
-}
-
-proc ::alternatives::card {table name} {
-    set row [dict get $table $name]
-    return "[dict get $row model] [::sizes::parameters $row]"
 }
 
 proc ::alternatives::size {table name} {
@@ -104,25 +100,8 @@ proc ::alternatives::deck {folder table corner temp} {
     write [file join $folder headroom.cir] [join [list "* headroom, bwlim 0" $header \
         ".param vdd=1.2 bwlim=0" $include [spice::body [file join $root benches headroom.sp]]] \n]
 
-    # The stage alone, swept open loop, with the baseline where OUT equals IN.
     write [file join $folder stage.cir] [join [list "* gain stage" $header \
-        "vdda vdda 0 1.2" \
-        "ibp  vbp  0 2.5u" \
-        "xmpb vbp vbp vdda vdda [card $table MP]" \
-        "xmp  out vbp vdda vdda [card $table MP]" \
-        "xm1  mid in 0 0 [card $table M1]" \
-        "xm2  out in mid 0 [card $table M2]" \
-        "vin  in 0 0.4" \
-        ".control" \
-        "dc vin 0.2 0.7 0.0005" \
-        "let difference = v(out) - v(in)" \
-        "meas dc baseline_v when difference = 0" \
-        "let slope = -deriv(v(out))" \
-        "meas dc open_gain find slope when difference = 0" \
-        "let half = open_gain / 2" \
-        "meas dc knee_v find v(out) when slope = half cross = 1" \
-        ".endc" \
-        ".end"] \n]
+        {*}[::stage::lines $table]] \n]
 
     return [join [list "* csa alternative at $corner, $temp C" \
         ".control" \
