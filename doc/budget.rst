@@ -78,6 +78,25 @@ Whole ``.ci/run``               206 s       Clean clone of commit 11a4a50 with a
                                             empty HOME, 8 cores
 ==============================  ==========  ==========================================
 
+The sign-off grew with the column bias, the leakage loop and the row
+charge_gain_mismatch, whose 40 samples at 12 points are 480 charge runs.
+The figures below are from the runs named in the table.
+
+==============================  ==========  ==========================================
+Run                             Wall time   Source
+==============================  ==========  ==========================================
+``signoff run``, whole          139.7 s     Working checkout of commit 9b7a68d,
+                                            8 cores, ``time``
+spec group in CI                67 s        signoff's own count in ``.ci/run`` on a
+                                            clean clone of commit 092b5ec
+faults group in CI              60 s        the same run
+Whole ``.ci/run``               451 s       the same run, empty HOME, 8 cores
+``make loop``                   57 s        Working checkout of commit c835ceb
+==============================  ==========  ==========================================
+
+The test suite now runs the loop, column, spread and behavioural runners
+as well, which accounts for most of the growth of the whole CI run.
+
 On a 2-core machine the tables take about 6.5 minutes by the benchmark,
 inside the 10 minutes that the plan allows them. The tables are 826 MB
 under build/tables, and signoff copies the build for each fault.
