@@ -94,8 +94,9 @@ Whole ``.ci/run``               451 s       the same run, empty HOME, 8 cores
 ``make loop``                   57 s        Working checkout of commit c835ceb
 ==============================  ==========  ==========================================
 
-The test suite now runs the loop, column, spread and behavioural runners
-as well, which accounts for most of the growth of the whole CI run.
+The test suite now also runs the loop, column, spread and behavioural
+runners. The time of each test file was not taken, so the share of the
+tests in the whole CI run is not known.
 
 On a 2-core machine the tables take about 6.5 minutes by the benchmark,
 inside the 10 minutes that the plan allows them. The tables are 826 MB
