@@ -9,6 +9,20 @@ namespace eval ::measure {
 }
 
 # ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+proc ::measure::contents {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ----------------------------------------------------------------------------
 # Printed values
 # ----------------------------------------------------------------------------
 

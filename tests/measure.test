@@ -229,4 +229,20 @@ test inl-flat {a flat ToT has no range and fails} -body {
     measure::inl_pct {1 2 3} {5 5 5}
 } -returnCodes error -result {measure: non-linearity needs a y range above zero}
 
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+test contents-reads {a file comes back as its text} -body {
+    string match {*measure.tcl*} [measure::contents [file join $root benches measure.tcl]]
+} -result 1
+
+test contents-missing {a missing file fails naming it} -body {
+    measure::contents [file join $root tests cases measure_absent.log]
+} -returnCodes error -match glob -result {cannot read *measure_absent.log}
+
+test contents-folder {a folder fails as unreadable} -body {
+    measure::contents [file join $root tests cases]
+} -returnCodes error -match glob -result {cannot read *cases}
+
 cleanupTests

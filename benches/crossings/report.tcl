@@ -18,25 +18,15 @@ source [file join $root benches measure.tcl]
 # Reading
 # ----------------------------------------------------------------------------
 
-proc contents {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc figures {run bench corner bwlim names} {
     set folder [file join $run spec $bench ${corner}_bwlim_$bwlim]
-    return [measure::require [measure::values [contents [file join $folder run.log]]] $names]
+    return [measure::require [measure::values [measure::contents [file join $folder run.log]]] $names]
 }
 
 # The first line of each run's deck names the corner as signoff built it.
 proc conditions {run corner} {
     set deck [file join $run spec charge ${corner}_bwlim_0 run.sp]
-    set title [lindex [split [contents $deck] \n] 0]
+    set title [lindex [split [measure::contents $deck] \n] 0]
     if {![regexp {^\* run at (\w+), ([0-9.]+) V, (-?[0-9]+) C(?:, res (\w+), cap (\w+))?$} $title \
             -> process vdd temp res cap]} {
         error "$deck has no corner title: $title"
@@ -52,7 +42,7 @@ proc conditions {run corner} {
 # corner must hold both BWLIM settings of both benches.
 proc corners {run} {
     set found {}
-    foreach line [lrange [split [string trim [contents [file join $run spec values.csv]]] \n] 1 end] {
+    foreach line [lrange [split [string trim [measure::contents [file join $run spec values.csv]]] \n] 1 end] {
         if {![regexp {^(\w+),(\w+) bwlim=([01]),} $line -> row corner bwlim]} {
             error "values.csv line does not parse: $line"
         }
@@ -74,7 +64,7 @@ proc corners {run} {
 }
 
 proc verdict {run} {
-    set report [::json::json2dict [contents [file join $run report.json]]]
+    set report [::json::json2dict [measure::contents [file join $run report.json]]]
     set lines {}
     foreach item [dict get $report checks spec items] {
         if {[dict get $item name] ne "corners"} {

@@ -28,12 +28,9 @@ namespace eval ::loop {
 # ----------------------------------------------------------------------------
 
 proc ::loop::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "loop: cannot read $path"
+    if {[catch {measure::contents $path} text]} {
+        error "loop: $text"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

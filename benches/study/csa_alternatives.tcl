@@ -66,16 +66,6 @@ proc ::alternatives::size {table name} {
 # Decks
 # ----------------------------------------------------------------------------
 
-proc ::alternatives::contents {path} {
-    if {![file readable $path]} {
-        error "alternatives: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ::alternatives::write {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -90,7 +80,7 @@ proc ::alternatives::deck {folder table corner temp} {
     variable kit
     set header [join [spice::header $corner $temp] \n]
     set netlist [file join $folder csa.spice]
-    write $netlist [::sizes::fill [contents [file join $root netlists csa.spice]] $table $kit]
+    write $netlist [::sizes::fill [measure::contents [file join $root netlists csa.spice]] $table $kit]
     set include ".include $netlist"
 
     foreach bwlim {0 1} {

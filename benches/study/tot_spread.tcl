@@ -26,16 +26,6 @@ namespace eval ::spread {
 # Reading
 # ----------------------------------------------------------------------------
 
-proc ::spread::contents {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Figures of one sample's log: ToT in ns, baseline and level in V.
 proc ::spread::figures {text} {
     return [measure::require [measure::values $text] {tot_ns baseline_v level_v}]
@@ -52,7 +42,7 @@ proc ::spread::samples {folder count level} {
             error "[llength $found] run folders for sample $number in [file join $folder spec $bench]"
         }
         set log [file join [lindex $found 0] run.log]
-        if {[catch {figures [contents $log]} values]} {
+        if {[catch {figures [measure::contents $log]} values]} {
             error "$log: $values"
         }
         lassign $values width baseline used
@@ -69,7 +59,7 @@ proc ::spread::statistic {folder count} {
     variable row
     set path [file join $folder spec values.csv]
     set found {}
-    foreach line [lrange [split [string trim [contents $path]] \n] 1 end] {
+    foreach line [lrange [split [string trim [measure::contents $path]] \n] 1 end] {
         if {[regexp "^$row,\"\[^\"\]*, sigma/mean of (\[0-9\]+) samples\",(\[^,\]*)," $line -> number value]} {
             lappend found [list $number $value]
         }
