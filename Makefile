@@ -7,7 +7,13 @@ DRAWN    := csa
 KIT      := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+# The kit's own .spiceinit finds its models through PDK, which a machine
+# may set to another kit, so the project sets it.
+PDK      := $(KIT)
+export PDK
 JOBS     ?= $(shell nproc)
+export JOBS
 
 MODELS        := sg13_lv_nmos sg13_lv_pmos
 TABLE_CORNERS := tt ss ff
@@ -21,7 +27,7 @@ LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SIZER    := sizer/sizes.tcl sizer/sizer.tcl sizer/tables.tcl
 TABLES_BUILT := build/tables/complete
 
-.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread loop budget crossings bwlim-step views clean
+.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread loop budget crossings bwlim-step views curves clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -42,7 +48,7 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 signoff: $(SIZES) $(NETLISTS) $(LAYOUTS)
-	signoff run signoff/pixel.toml
+	signoff run -j $(JOBS) signoff/pixel.toml
 
 test: $(NETLISTS)
 	tclsh tests/run.tcl
@@ -73,6 +79,10 @@ views: $(DRAWN:%=views/%.png)
 views/%.png: build/gds/%.gds layout/view.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/view.py -rd gds=$< -rd png=$@
 
+# The committed gm/ID curves in doc/curves/ from the tt, 27 C tables.
+curves: $(TABLES_BUILT)
+	tclsh sizer/curves.tcl build/tables doc/curves build/curves $(MODELS)
+
 # The csa's M1 and M2 alternatives at ss, -20 C on the schematic.
 alternatives: build/sizes/csa.csv
 	tclsh benches/study/csa_alternatives.tcl build/sizes/csa.csv ss -20 build/study/alternatives
@@ -99,7 +109,7 @@ budget: $(NETLISTS) $(LAYOUTS)
 # signoff ends a study that misses a row with exit 1, which is a finding to
 # report and no broken run. The report fails on any figure that is missing.
 crossings: $(NETLISTS) $(LAYOUTS)
-	signoff run benches/crossings/crossings.toml || test $$? -eq 1
+	signoff run -j $(JOBS) benches/crossings/crossings.toml || test $$? -eq 1
 	tclsh benches/crossings/report.tcl build/signoff/crossings doc/crossings.rst
 
 bwlim-step: $(NETLISTS) $(LAYOUTS)

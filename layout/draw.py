@@ -88,11 +88,13 @@ DECIMALS         = ["w_um", "l_um", "finger_w_um"]
 WHOLES           = ["fingers", "count"]
 RESOLUTION       = 0.0001
 FINGER_TOLERANCE = 1e-3
+MOST_WHOLE       = 1000
 
-WORD    = re.compile(r"[A-Za-z0-9_]+")
-DECIMAL = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
-WHOLE   = re.compile(r"[0-9]+")
-BLANK   = " \t\n\r\v\f\0"
+WORD        = re.compile(r"[A-Za-z0-9_]+")
+DECIMAL     = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+WHOLE       = re.compile(r"[0-9]+")
+BLANK       = " \t\n\r\v\f\0"
+UNPRINTABLE = re.compile(rb"[^\x20-\x7e\t\n\v\f\x00]")
 
 
 def tcl_number(value):
@@ -154,8 +156,18 @@ def read_sizes(path):
     """Rows of a size table by instance, checked as sizer/sizes.tcl checks them."""
     if not os.access(path, os.R_OK) or os.path.isdir(path):
         raise ValueError(f"sizes: cannot read size table {path}")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        text = handle.read().strip(BLANK)
+    with open(path, "rb") as handle:
+        data = handle.read().replace(b"\r\n", b"\n").replace(b"\r", b"\n")
+
+    # Tcl trims Unicode blanks such as U+202F and a byte-order mark, which
+    # strip() here does not, so both readers refuse any byte outside
+    # printable ASCII apart from the blanks a line is trimmed of.
+    found = UNPRINTABLE.search(data)
+    if found:
+        line = data.count(b"\n", 0, found.start()) + 1
+        raise ValueError(f"sizes: {path} line {line} holds byte 0x{data[found.start()]:02X}, "
+                         f"which is not printable ASCII")
+    text = data.decode("ascii").strip(BLANK)
     lines = text.split("\n") if text else []
 
     # header
@@ -192,6 +204,8 @@ def read_sizes(path):
             value[column] = positive_whole(row[column])
             if value[column] is None:
                 raise ValueError(f"{where} has a bad {column}: {row[column]}")
+            if value[column] > MOST_WHOLE:
+                raise ValueError(f"{where} has {column} {row[column]}, more than {MOST_WHOLE}")
 
         finger_w = value["finger_w_um"]
         if abs(value["w_um"] / value["fingers"] - finger_w) > FINGER_TOLERANCE:

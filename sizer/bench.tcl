@@ -27,6 +27,7 @@ namespace eval ::bench {
     variable running  {}
     variable failures {}
     variable finished 0
+    variable reports  {}
 
     # A sizer error with one of these texts is a refusal of the request, and
     # any other error, such as a missing or garbled table, fails the run.
@@ -36,6 +37,8 @@ namespace eval ::bench {
         {under the table's least finger width}   {finger under the least width}
         {over the table's widest finger}         {finger over the widest}
         {found no finger width}                  {no finger width found}
+        {um wide in}                             {drawn off its target}
+        {fingers, more than}                     {over the most fingers}
     }
 }
 
@@ -166,6 +169,7 @@ proc ::bench::collect {channel} {
     variable running
     variable failures
     variable finished
+    variable reports
     dict with running $channel {
         append output [read $channel]
     }
@@ -184,8 +188,13 @@ proc ::bench::collect {channel} {
         }
         lappend failures "$name: $output"
         puts "failed  $name after [format %.1f $seconds] s"
+    } elseif {[catch {::tables::read_report [dict get $job output]} report]} {
+        lappend failures "$name: $report"
+        puts "failed  $name after [format %.1f $seconds] s"
     } else {
-        puts "built   $name in [format %.1f $seconds] s"
+        dict set reports $name $report
+        puts [format "built   %s in %.1f s, ngspice %.2f s, import %.2f s" $name $seconds \
+            [dict get $report ngspice] [dict get $report import]]
     }
     flush stdout
     incr finished
@@ -196,8 +205,10 @@ proc ::bench::collect {channel} {
 proc ::bench::pool {jobs count} {
     variable running
     variable failures
+    variable reports
     set running  {}
     set failures {}
+    set reports  {}
     while {1} {
         while {[dict size $running] < $count && [llength $jobs] > 0 && [llength $failures] == 0} {
             start [lindex $jobs 0]
@@ -237,6 +248,19 @@ proc ::bench::build {kit count folder here} {
     pool $jobs $count
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
+    # ngspice and import times summed over the tables
+    set ngspice 0.0
+    set import  0.0
+    set ratio   0.0
+    dict for {name report} $::bench::reports {
+        set ngspice [expr {$ngspice + [dict get $report ngspice]}]
+        set import  [expr {$import + [dict get $report import]}]
+        set ratio   [expr {max($ratio, [dict get $report import] / [dict get $report ngspice])}]
+    }
+    if {[dict size $::bench::reports] != [llength $paths]} {
+        error "bench: [dict size $::bench::reports] of [llength $paths] builds reported their times"
+    }
+
     set bytes 0
     set points {}
     foreach path $paths {
@@ -252,7 +276,8 @@ proc ::bench::build {kit count folder here} {
         error "bench: the tables hold different numbers of points ([join $points {, }])"
     }
     return [dict create tables $tables seconds $seconds bytes $bytes \
-        count [llength $paths] points [lindex $points 0]]
+        count [llength $paths] points [lindex $points 0] \
+        ngspice $ngspice import $import ratio $ratio]
 }
 
 # ----------------------------------------------------------------------------
@@ -355,6 +380,7 @@ if {[catch {
         incr refused $number
     }
     set seconds [dict get $sized seconds]
+    set stored  [expr {[dict get $built count] * [dict get $built points]}]
     set rows [list \
         [list Run                                $name] \
         [list Commit                             $commit] \
@@ -364,6 +390,12 @@ if {[catch {
         [list Jobs                               $jobs] \
         [list "Table build wall time (s)"        [format %.1f [dict get $built seconds]] \
             "$::bench::build_budget or less"] \
+        [list "ngspice time, all tables (s)"     [format %.1f [dict get $built ngspice]]] \
+        [list "Import time, all tables (s)"      [format %.1f [dict get $built import]] \
+            "ngspice time or less"] \
+        [list "ngspice time a point (us)"        [format %.2f [expr {[dict get $built ngspice] * 1e6 / $stored}]]] \
+        [list "Import time a point (us)"         [format %.2f [expr {[dict get $built import] * 1e6 / $stored}]]] \
+        [list "Largest import/ngspice, a table"  [format %.2f [dict get $built ratio]] "1 or less"] \
         [list "Total table size (MB)"            [format %.1f [expr {[dict get $built bytes] / 1e6}]] \
             "under $::bench::size_budget"] \
         [list "Tables"                           [dict get $built count]] \
@@ -374,6 +406,9 @@ if {[catch {
     set block [::bench::table {Figure Value Budget} $rows]
 
     puts [join $block \n]
+    if {[dict get $built import] > [dict get $built ngspice] || [dict get $built ratio] > 1} {
+        puts "the import took longer than the ngspice run"
+    }
     if {$refused > 0} {
         puts "refused requests by reason"
         dict for {reason number} [dict get $sized refused] {
@@ -383,7 +418,7 @@ if {[catch {
     ::bench::replace $doc $block
     puts "figures written to $doc"
 
-    # The benchmark's own 826 MB of tables serve nothing after the run.
+    # The benchmark's own tables serve nothing after the run.
     ::sizer::close_tables
     file delete -force [file join $folder tables]
 } message]} {

@@ -18,7 +18,17 @@ if {[catch {
     ::sizer::setup $kit $tables
     file delete -force $folder
     set records {}
+    set cells   {}
     foreach design $designs {
+
+        # Two files of one cell would share every label and every row.
+        ::sizes::load_design $design
+        set cell $::sizes::cellname
+        if {[dict exists $cells $cell]} {
+            error "invariant: $design sizes cell $cell, which [dict get $cells $cell] sizes already"
+        }
+        dict set cells $cell $design
+
         lappend records {*}[::invariant::check_design $design $folder]
     }
     if {[llength $records] == 0} {

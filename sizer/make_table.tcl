@@ -10,7 +10,8 @@ if {$argc != 6} {
 }
 lassign $argv kit model corner temp output folder
 
-if {[catch {::tables::build $kit $model $corner $temp $output $folder} message]} {
-    puts stderr $message
+if {[catch {::tables::build $kit $model $corner $temp $output $folder} built]} {
+    puts stderr $built
     exit 1
 }
+puts [::tables::report $output $built]

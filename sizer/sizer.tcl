@@ -13,13 +13,29 @@ namespace eval ::sizer {
     variable curves   {}
     variable serial   0
 
-    # request fields
-    variable required {device l id corner temp vds vsb}
-    variable targets  {gmid gm vgs}
-    variable optional {fingers finger count}
+    # request and lookup fields
+    variable fields {
+        request {required {device l id corner temp vds vsb}     targets {gmid gm vgs}
+                 optional {fingers finger count}}
+        lookup  {required {device l corner temp vds vsb finger} targets {gmid vgs id_w}
+                 optional {}}
+    }
+
+    # lookup columns, the width-bound ones per um of width
+    variable lookup_columns {
+        vgs     V       vth     V       id_w    A/um    gmid    /V
+        gm_gds  none    ft      Hz      gm_w    S/um    gds_w   S/um
+        gmb_w   S/um    cgg_w   F/um    cgs_w   F/um    cgd_w   F/um
+        cdd_w   F/um    sid_w   A2/Hz/um                sfl_w   A2/Hz/um
+    }
 
     # finger widths are drawn on this grid
-    variable finger_grid 0.01
+    variable finger_grid  0.01
+    variable most_fingers 1000
+
+    # how far a drawn device may lie from its target
+    variable gmid_bound 0.05
+    variable vgs_bound  0.010
 
     # curve columns after the gate voltage
     variable columns   {ids gm gds gmb cgg cgs cgd cdd vth sid sfl}
@@ -89,14 +105,20 @@ proc ::sizer::table_error {message} {
     return -code error -level 2 -errorcode {SIZER TABLE} $message
 }
 
+# A request the sizer turns down is raised with a code of its own. Any other
+# error, a Tcl fault included, fails the run and never reads as a refusal.
+proc ::sizer::refuse {message} {
+    return -code error -errorcode {SIZER REFUSED} $message
+}
+
 proc ::sizer::refusal {options} {
-    return [expr {[lrange [dict get $options -errorcode] 0 1] ne {SIZER TABLE}}]
+    return [expr {[lrange [dict get $options -errorcode] 0 1] eq {SIZER REFUSED}}]
 }
 
 proc ::sizer::model {type} {
     variable kit
     if {$type ni {nmos pmos}} {
-        error "sizer: device $type is neither nmos nor pmos"
+        refuse "sizer: device $type is neither nmos nor pmos"
     }
     return [::tables::model $kit $type]
 }
@@ -109,6 +131,7 @@ proc ::sizer::table_path {model corner temp} {
 # Opens a table read-only once, and refuses one that names another device,
 # corner or temperature, or whose grid does not read.
 proc ::sizer::table {model corner temp} {
+    variable kit
     variable handles
     variable serial
     set path [table_path $model $corner $temp]
@@ -135,6 +158,16 @@ proc ::sizer::table {model corner temp} {
             set have [expr {[dict exists $meta $key] ? [dict get $meta $key] : "nothing"}]
             $handle close
             table_error "sizer: table $path holds $key $have, not the $want asked for"
+        }
+    }
+
+    # device type and kit
+    set type [dict get [::tables::device $kit $model] type]
+    foreach {key want} [list type $type kit $kit] {
+        if {![dict exists $meta $key] || [dict get $meta $key] ne $want} {
+            set have [expr {[dict exists $meta $key] ? [dict get $meta $key] : "nothing"}]
+            $handle close
+            table_error "sizer: table $path is garbled: its meta gives $key $have where $model needs $want"
         }
     }
     set grid {}
@@ -203,6 +236,14 @@ proc ::sizer::curve {entry finger length vsb vds} {
             if {![::tables::finite $value]} {
                 table_error "sizer: table $path holds '$value' as $name at VGS $gate mV, $where, which is no number"
             }
+        }
+
+        # A device carries no current at VDS 0 and a positive one above it,
+        # so a drain current of the wrong sign is a garbled table and never
+        # a target outside the curve.
+        set ids [lindex $row 1]
+        if {$ids < 0 || ($vds > 0 && $ids <= 0)} {
+            table_error "sizer: table $path holds ids $ids A at VGS $gate mV, $where, which is garbled"
         }
         lappend rows [lreplace $row 0 0 [expr {$gate / 1000.0}]]
     }
@@ -335,7 +376,7 @@ proc ::sizer::weights {grid value scale what unit name path} {
     set first [lindex $grid 0]
     set last  [lindex $grid end]
     if {$value < $first - 1e-9 || $value > $last + 1e-9} {
-        error "sizer: $name asks for $what [format %g $value] $unit, outside the table's [format %g $first] to [format %g $last] $unit ($path)"
+        refuse "sizer: $name asks for $what [format %g $value] $unit, outside the table's [format %g $first] to [format %g $last] $unit ($path)"
     }
     lassign [bracket $grid $value] low high
     if {$high == $low} {
@@ -357,6 +398,31 @@ proc ::sizer::weights {grid value scale what unit name path} {
     return $result
 }
 
+# The curves between two VDS grid points, each with its weight and its VDS
+# in mV. Under the first VDS above 0 the curve at VDS 0 carries no current,
+# so no target can be found on it. There the two curves are blended row by
+# row first, which scales ID and gm with VDS and keeps gm/ID.
+proc ::sizer::curves {entry finger length bulk drains} {
+    variable columns
+    if {[llength $drains] != 4 || [lindex $drains 0] != 0} {
+        set found {}
+        foreach {drain weight} $drains {
+            lappend found [curve $entry $finger $length $bulk $drain] $weight $drain
+        }
+        return $found
+    }
+    lassign $drains - low drain high
+    set rows {}
+    foreach zero [curve $entry $finger $length $bulk 0] upper [curve $entry $finger $length $bulk $drain] {
+        set row [lindex $upper 0]
+        foreach a [lrange $zero 1 end] b [lrange $upper 1 end] {
+            lappend row [expr {$low * $a + $high * $b}]
+        }
+        lappend rows $row
+    }
+    return [list $rows 1.0 [format %.4g [expr {$high * $drain}]]]
+}
+
 # The operating point at any finger width, VDS and VSB inside the table:
 # linear in VDS and VSB, logarithmic in finger width.
 proc ::sizer::lookup {name entry finger_um length_um vds vsb mode target} {
@@ -366,17 +432,19 @@ proc ::sizer::lookup {name entry finger_um length_um vds vsb mode target} {
     set length  [expr {round($length_um * 1000)}]
     if {$length ni $lengths || abs($length_um * 1000 - $length) > 1e-6} {
         set list [lmap value $lengths {format %g [expr {$value / 1000.0}]}]
-        error "sizer: $name asks for L [format %g $length_um] um, which is not tabulated ([join $list {, }] um, $path)"
+        refuse "sizer: $name asks for L [format %g $length_um] um, which is not tabulated ([join $list {, }] um, $path)"
     }
     set fingers [weights [grid $entry finger_nm] [expr {$finger_um * 1000}] log "finger width" nm $name $path]
     set drains  [weights [grid $entry vds_mv] [expr {$vds * 1000}] linear VDS mV $name $path]
     set bulks   [weights [grid $entry vsb_mv] [expr {$vsb * 1000}] linear VSB mV $name $path]
+    if {$drains eq {0 1.0}} {
+        refuse "sizer: $name asks for a drain current at VDS 0, where the device carries none ($path)"
+    }
 
     set sum {}
     foreach {finger a} $fingers {
-        foreach {drain b} $drains {
-            foreach {bulk c} $bulks {
-                set rows  [curve $entry $finger $length $bulk $drain]
+        foreach {bulk c} $bulks {
+            foreach {rows b drain} [curves $entry $finger $length $bulk $drains] {
                 set found [on_curve $rows $mode $target [expr {$finger / 1000.0}]]
                 if {[lindex $found 0] eq "range"} {
                     lassign $found - low high
@@ -384,7 +452,7 @@ proc ::sizer::lookup {name entry finger_um length_um vds vsb mode target} {
                         set low  [expr {$low  / ($finger / 1000.0)}]
                         set high [expr {$high / ($finger / 1000.0)}]
                     }
-                    error "sizer: $name asks for [describe $mode $target], outside the table's [range_text $mode $low $high] at finger $finger nm, L $length nm, VDS $drain mV, VSB $bulk mV ($path)"
+                    refuse "sizer: $name asks for [describe $mode $target], outside the table's [range_text $mode $low $high] at finger $finger nm, L $length nm, VDS $drain mV, VSB $bulk mV ($path)"
                 }
                 set point  [lindex $found 1]
                 set weight [expr {$a * $b * $c}]
@@ -402,57 +470,75 @@ proc ::sizer::lookup {name entry finger_um length_um vds vsb mode target} {
 # Requests
 # ----------------------------------------------------------------------------
 
-proc ::sizer::check {name request} {
-    variable required
-    variable targets
-    variable optional
+# The tabulated temperature of a request's corner and temperature.
+proc ::sizer::operating {name corner temp {who {}}} {
+    if {$who eq {}} {
+        set who "request $name"
+    }
+    if {$corner ni $::tables::corners} {
+        refuse "sizer: $who asks for corner $corner, which has no table ([join $::tables::corners {, }])"
+    }
+    set value [number $temp]
+    set tabulated {}
+    if {$value ne {}} {
+        set tabulated [lsearch -inline -exact -real $::tables::temperatures $value]
+    }
+    if {$tabulated eq {}} {
+        refuse "sizer: $who asks for $temp C, which has no table ([join $::tables::temperatures {, }] C)"
+    }
+    return $tabulated
+}
+
+proc ::sizer::check {name request {kind request}} {
+    variable fields
+    dict with fields $kind {}
+    set who [expr {$kind eq "request" ? "request $name" : $name}]
     if {[catch {dict size $request}]} {
-        error "sizer: request $name is not a dict of field and value"
+        refuse "sizer: $who is not a dict of field and value"
+    }
+    set seen {}
+    foreach {key value} $request {
+        if {$key in $seen} {
+            refuse "sizer: $who gives $key twice"
+        }
+        lappend seen $key
     }
     foreach key [dict keys $request] {
         if {$key ni [concat $required $targets $optional]} {
-            error "sizer: request $name has an unknown field $key"
+            refuse "sizer: $who has an unknown field $key"
         }
     }
     foreach key $required {
         if {![dict exists $request $key]} {
-            error "sizer: request $name has no $key"
+            refuse "sizer: $who has no $key"
         }
     }
     set given [lmap key $targets {expr {[dict exists $request $key] ? $key : [continue]}}]
     if {[llength $given] != 1} {
-        error "sizer: request $name needs one of gmid, gm or vgs, not [expr {[llength $given] ? [join $given { and }] : {none}}]"
+        refuse "sizer: $who needs one of [join [lrange $targets 0 end-1] {, }] or [lindex $targets end], not [expr {[llength $given] ? [join $given { and }] : {none}}]"
     }
-    model [dict get $request device]
+    if {[dict get $request device] ni {nmos pmos}} {
+        refuse "sizer: $who asks for device [dict get $request device], which is neither nmos nor pmos"
+    }
 
-    set corner [dict get $request corner]
-    set temp   [number [dict get $request temp]]
-    if {$corner ni $::tables::corners} {
-        error "sizer: request $name asks for corner $corner, which has no table ([join $::tables::corners {, }])"
-    }
-    set tabulated {}
-    if {$temp ne {}} {
-        set tabulated [lsearch -inline -exact -real $::tables::temperatures $temp]
-    }
-    if {$tabulated eq {}} {
-        error "sizer: request $name asks for [dict get $request temp] C, which has no table ([join $::tables::temperatures {, }] C)"
-    }
+    set corner    [dict get $request corner]
+    set tabulated [operating $name $corner [dict get $request temp] $who]
     set checked [dict create device [dict get $request device] corner $corner temp $tabulated]
     foreach {key least} {l positive id positive gmid positive gm positive finger positive
-            vds zero vsb zero vgs zero} {
+            id_w positive vds zero vsb zero vgs zero} {
         if {![dict exists $request $key]} {
             continue
         }
         set value [number [dict get $request $key]]
         if {$value eq {} || $value < 0 || ($least eq "positive" && $value == 0)} {
-            error "sizer: request $name has no valid $key ([dict get $request $key])"
+            refuse "sizer: $who has no valid $key ([dict get $request $key])"
         }
         dict set checked $key $value
     }
     if {[dict exists $request fingers]} {
         set value [dict get $request fingers]
         if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1 || [scan $value %d] > 1000} {
-            error "sizer: request $name has no valid fingers ($value)"
+            refuse "sizer: $who has no valid fingers ($value)"
         }
         dict set checked fingers [scan $value %d]
     }
@@ -460,10 +546,14 @@ proc ::sizer::check {name request} {
     if {[dict exists $request count]} {
         set value [dict get $request count]
         if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1 || [scan $value %d] > 1000} {
-            error "sizer: request $name has no valid count ($value)"
+            refuse "sizer: $who has no valid count ($value)"
         }
         dict set checked count [scan $value %d]
     }
+    # The target as asked stays beside the gm/ID that a gm request becomes,
+    # so that the drawn device is judged against it.
+    set mode [lindex $given 0]
+    dict set checked asked [list $mode [dict get $checked $mode]]
     if {[dict exists $checked gm]} {
         dict set checked gmid [expr {[dict get $checked gm] / [dict get $checked id]}]
         dict unset checked gm
@@ -531,6 +621,8 @@ proc ::sizer::width_at {name request entry finger_um} {
 # Without a count, the count starts from the widest finger and only ever
 # rises, since a count that moved both ways could flip between two values
 # for a width just over a multiple of the widest finger.
+# A finger under the least width is returned at the least width, with the
+# width it wanted as a third element.
 proc ::sizer::fingers_for {name request entry} {
     set least [expr {[lindex [grid $entry finger_nm] 0] / 1000.0}]
     set most  [expr {[lindex [grid $entry finger_nm] end] / 1000.0}]
@@ -539,14 +631,14 @@ proc ::sizer::fingers_for {name request entry} {
         set w [width_at $name $request $entry $finger]
         set fingers [expr {[dict exists $request fingers] ? [dict get $request fingers]
             : max(1, round($w / $finger))}]
-        return [list $fingers $finger]
+        return [list [bounded $name $fingers] $finger]
     }
     set w [width_at $name $request $entry $most]
     if {[dict exists $request fingers]} {
         set fingers [dict get $request fingers]
         set fixed 1
     } else {
-        set fingers [expr {max(1, int(ceil($w / $most - 1e-9)))}]
+        set fingers [bounded $name [expr {max(1, int(ceil($w / $most - 1e-9)))}]]
         set fixed 0
     }
     set finger [expr {min($most, max($least, $w / $fingers))}]
@@ -555,31 +647,93 @@ proc ::sizer::fingers_for {name request entry} {
         set next [expr {$w / $fingers}]
         if {$next > $most + 1e-9} {
             if {$fixed} {
-                error "sizer: $name sizes W [format %.4g $w] um in $fingers finger(s) of [format %.4g $next] um, over the table's widest finger $most um; it needs more fingers"
+                refuse "sizer: $name sizes W [format %.4g $w] um in $fingers finger(s) of [format %.4g $next] um, over the table's widest finger $most um; it needs more fingers"
             }
-            incr fingers
+            set fingers [bounded $name [expr {$fingers + 1}]]
             set finger [expr {max($least, $w / $fingers)}]
             continue
         }
         if {$next < $least - 1e-9} {
-            error "sizer: $name sizes W [format %.4g $w] um in $fingers finger(s) of [format %.4g $next] um, under the table's least finger width $least um; fewer fingers, a longer L or a higher gm/ID widen it"
+            return [list $fingers $least $next]
         }
         if {abs($next - $finger) < 1e-7 * $finger} {
             return [list $fingers $next]
         }
         set finger $next
     }
-    error "sizer: $name found no finger width in 100 passes"
+    refuse "sizer: $name found no finger width in 100 passes"
 }
 
+# How far the drawn device lies from the target that its request asked
+# for, as a text, or nothing where it lies inside the bounds.
+proc ::sizer::miss {request result} {
+    variable gmid_bound
+    variable vgs_bound
+    lassign [dict get $request asked] mode asked
+    switch -- $mode {
+        gmid - gm {
+            set have [dict get $result $mode]
+            set off  [expr {$have / $asked - 1}]
+            if {abs($off) <= $gmid_bound} {
+                return {}
+            }
+            set unit [expr {$mode eq "gm" ? "S" : "/V"}]
+            set what [expr {$mode eq "gm" ? "gm" : "gm/ID"}]
+            return [format "%s %.4g %s against the %.4g %s asked, %+.1f %%" $what $have $unit $asked $unit [expr {100 * $off}]]
+        }
+        vgs {
+            set have [dict get $result vgs]
+            set off  [expr {$have - $asked}]
+            if {abs($off) <= $vgs_bound} {
+                return {}
+            }
+            return [format "VGS %.4f V against the %.4g V asked, %+.1f mV" $have $asked [expr {1000 * $off}]]
+        }
+    }
+}
+
+# A drawn device that misses its target is refused, except where the
+# request fixes both its finger width and its fingers. Such a device is
+# drawn as asked and carries the miss in its result.
+proc ::sizer::judge {name request result} {
+    set miss [miss $request $result]
+    if {$miss eq {}} {
+        return $result
+    }
+    if {[dict exists $request finger] && [dict exists $request fingers]} {
+        dict set result miss $miss
+        return $result
+    }
+    refuse [format "sizer: %s drawn %.4g um wide in %d finger(s) of %.4g um gives %s" $name \
+        [dict get $result w] [dict get $result fingers] [dict get $result finger] $miss]
+}
+
+proc ::sizer::bounded {name fingers} {
+    variable most_fingers
+    if {$fingers > $most_fingers} {
+        refuse "sizer: $name needs [format %.4g $fingers] fingers, more than the $most_fingers a device may have"
+    }
+    return $fingers
+}
+
+# A device that would need a finger under the least tabulated width is
+# drawn at that width where it still meets its target.
 proc ::sizer::size {name request} {
     set request [check $name $request]
     set entry   [entry $request]
-    lassign [fingers_for $name $request $entry] fingers finger
+    lassign [fingers_for $name $request $entry] fingers finger under
     if {![dict exists $request finger]} {
         set finger [snap $finger]
     }
-    return [result $name $request $entry $fingers $finger]
+    set result [result $name $request $entry $fingers $finger]
+    if {$under ne {}} {
+        set miss [miss $request $result]
+        if {$miss ne {}} {
+            refuse [format "sizer: %s sizes W %.4g um in %d finger(s) of %.4g um, under the table's least finger width %g um, and at that width gives %s; fewer fingers, a longer L or a higher gm/ID widen it" \
+                $name [expr {$under * $fingers}] $fingers $under $finger $miss]
+        }
+    }
+    return [judge $name $request $result]
 }
 
 # Devices of one mirror share the narrowest finger width that any of them
@@ -588,19 +742,21 @@ proc ::sizer::size {name request} {
 proc ::sizer::size_group {requests} {
     set names [dict keys $requests]
     if {[llength $names] < 2} {
-        error "sizer: a group needs two devices or more, not [join $names {, }]"
+        refuse "sizer: a group needs two devices or more, not [join $names {, }]"
     }
     set checked {}
     set narrowest {}
     dict for {name request} $requests {
-        set request [check $name $request]
-        foreach key {fingers finger} {
-            if {[dict exists $request $key]} {
-                error "sizer: request $name is in the group [join $names {, }] and may not set its own $key"
+        on_behalf $name {
+            set request [check $name $request]
+            foreach key {fingers finger} {
+                if {[dict exists $request $key]} {
+                    refuse "sizer: request $name is in the group [join $names {, }] and may not set its own $key"
+                }
             }
+            dict set checked $name $request
+            lassign [fingers_for $name $request [entry $request]] fingers finger
         }
-        dict set checked $name $request
-        lassign [fingers_for $name $request [entry $request]] fingers finger
         if {$narrowest eq {} || $finger < $narrowest} {
             set narrowest $finger
         }
@@ -609,57 +765,161 @@ proc ::sizer::size_group {requests} {
     dict for {name request} $checked {
         foreach key {device l corner temp} {
             if {[dict get $request $key] ne [dict get $first $key]} {
-                error "sizer: group [join $names {, }] mixes $key [dict get $first $key] and [dict get $request $key]"
+                on_behalf $name {
+                    refuse "sizer: group [join $names {, }] mixes $key [dict get $first $key] and [dict get $request $key]"
+                }
             }
         }
     }
     set finger [snap $narrowest]
     set results {}
     dict for {name request} $checked {
-        set entry [entry $request]
-        set w [width_at $name $request $entry $finger]
-        set fingers [expr {max(1, round($w / $finger))}]
-        dict set results $name [result $name $request $entry $fingers $finger]
+        on_behalf $name {
+            set entry [entry $request]
+            set w [width_at $name $request $entry $finger]
+            set fingers [bounded $name [expr {max(1, round($w / $finger))}]]
+            dict set results $name [judge $name $request [result $name $request $entry $fingers $finger]]
+        }
     }
     return $results
+}
+
+# ----------------------------------------------------------------------------
+# Lookup
+# ----------------------------------------------------------------------------
+
+# Any stored or derived column of one tabulated device against gm/ID, VGS
+# or ID/W, through the same checks and interpolation as a request. The
+# width-bound columns are per um of width at the finger width asked.
+proc ::sizer::query {name fields} {
+    variable lookup_columns
+    set request [check $name $fields lookup]
+    set entry   [entry $request]
+    lassign [dict get $request asked] mode target
+    if {$mode eq "id_w"} {
+        set mode density
+    }
+    set point [lookup $name $entry [dict get $request finger] [dict get $request l] \
+        [dict get $request vds] [dict get $request vsb] $mode $target]
+    set found [dict create \
+        vgs    [dict get $point vgs] \
+        vth    [dict get $point vth] \
+        id_w   [dict get $point ids] \
+        gmid   [expr {[dict get $point gm] / [dict get $point ids]}] \
+        gm_gds [expr {[dict get $point gm] / [dict get $point gds]}] \
+        ft     [expr {[dict get $point gm] / (2 * acos(-1) * [dict get $point cgg])}]]
+    foreach key {gm gds gmb cgg cgs cgd cdd sid sfl} {
+        dict set found ${key}_w [dict get $point $key]
+    }
+    set ordered {}
+    foreach {column unit} $lookup_columns {
+        dict set ordered $column [dict get $found $column]
+    }
+    return $ordered
 }
 
 # ----------------------------------------------------------------------------
 # Design files
 # ----------------------------------------------------------------------------
 
+# Where a request stands in its design file, as the head of a message.
+# The loader records the file, the line of each request and of the corner
+# line, and a request sized from no file gets no head.
+proc ::sizer::place {name} {
+    if {![info exists ::sizes::design] || $::sizes::design eq {}} {
+        return {}
+    }
+    if {$name eq {}} {
+        if {[info exists ::sizes::corner_line] && $::sizes::corner_line ne {}} {
+            return "$::sizes::design line $::sizes::corner_line: "
+        }
+    } elseif {[info exists ::sizes::lines] && [dict exists $::sizes::lines $name]} {
+        return "$::sizes::design line [dict get $::sizes::lines $name]: "
+    }
+    return "$::sizes::design: "
+}
+
+# Runs a script that sizes one request, so that a refusal inside it names
+# that request in its error code.
+proc ::sizer::on_behalf {name script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[refusal $options] && [llength [dict get $options -errorcode]] == 2} {
+            dict set options -errorcode [list SIZER REFUSED $name]
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
 # Sizes every request of the loaded design file at its corner line, or at
 # the corner and temperature given. Each request or group is sized on its
-# own, and one that the sizer refuses gets {refused MESSAGE}.
+# own, and one that the sizer refuses gets {refused MESSAGE}, with its file
+# and line at the head of the message.
 proc ::sizer::size_all {{corner {}} {temp {}}} {
-    if {$corner eq {}} {
+    set from_file [expr {$corner eq {}}]
+    if {$from_file} {
         lassign $::sizes::operating corner temp
     }
     set requests {}
+    set results  {}
     dict for {name request} [::sizes::requests] {
+        set own {}
         foreach key {corner temp} {
-            if {[dict exists $request $key]} {
-                error "sizer: request $name sets its own $key, and a design file sizes every request at its corner line"
+            if {[catch {dict exists $request $key} found] == 0 && $found} {
+                set own $key
             }
+        }
+        if {$own ne {}} {
+            dict set results $name [list refused "[place $name]sizer: request $name sets its own $own, and a design file sizes every request at its corner line"]
+            continue
         }
         dict set request corner $corner
         dict set request temp   $temp
         dict set requests $name $request
     }
-    set results {}
+
+    # A corner line without a table refuses every request at that line.
+    set head [expr {$from_file ? [place {}] : {}}]
+    set unsized {}
+    dict for {name request} $requests {
+        if {[catch {operating $name $corner $temp} found options]} {
+            if {![refusal $options]} {
+                return -options $options $found
+            }
+            dict set results $name [list refused "$head$found"]
+            lappend unsized $name
+        }
+    }
+    foreach name $unsized {
+        dict unset requests $name
+    }
+
     set grouped {}
     foreach members $::sizes::groups {
         set group {}
         foreach name $members {
-            dict set group $name [dict get $requests $name]
+            if {[dict exists $requests $name]} {
+                dict set group $name [dict get $requests $name]
+            }
             lappend grouped $name
+        }
+        if {[dict size $group] != [llength $members]} {
+            foreach name [dict keys $group] {
+                dict set results $name [list refused "[place $name]sizer: request $name is not sized, since its group [join $members {, }] holds a refused request"]
+            }
+            continue
         }
         if {[catch {size_group $group} found options]} {
             if {![refusal $options]} {
                 return -options $options $found
             }
+            set culprit [lindex [dict get $options -errorcode] 2]
             foreach name $members {
-                dict set results $name [list refused $found]
+                if {$culprit eq {} || $culprit eq $name} {
+                    dict set results $name [list refused "[place $name]$found"]
+                } else {
+                    dict set results $name [list refused "[place $name]sizer: request $name is not sized, since the sizer refused $culprit of its group"]
+                }
             }
         } else {
             set results [dict merge $results $found]
@@ -671,26 +931,33 @@ proc ::sizer::size_all {{corner {}} {temp {}}} {
                 if {![refusal $options]} {
                     return -options $options $found
                 }
-                set found [list refused $found]
+                set found [list refused "[place $name]$found"]
             }
             dict set results $name $found
         }
     }
     set ordered {}
-    foreach name [dict keys $requests] {
+    foreach name [dict keys [::sizes::requests]] {
         dict set ordered $name [dict get $results $name]
     }
     return $ordered
 }
 
-# Puts each result in its place in the size table, and fails on the first
-# request that the sizer refused. Returns the operating points.
+# Puts each result in its place in the size table. Every refusal of the
+# file is gathered into one error, so that a user mends them all in one
+# pass, and no size is placed. Returns the operating points.
 proc ::sizer::resolve {{corner {}} {temp {}}} {
     set results [size_all $corner $temp]
+    set refused {}
     dict for {name result} $results {
         if {[lindex $result 0] eq "refused"} {
-            error [lindex $result 1]
+            lappend refused [lindex $result 1]
         }
+    }
+    if {[llength $refused] > 0} {
+        error [join $refused \n]
+    }
+    dict for {name result} $results {
         dict set ::sizes::table $name [::sizes::row $name [dict get $result model] \
             [::sizes::format_number [dict get $result w]] [dict get $result l] \
             [dict get $result fingers] [dict get $result count]]

@@ -17,10 +17,21 @@ namespace eval ::sizes {
     variable resolution   0.0001
     variable finger_clean 0.3
     variable finger_grid  0.01
+    variable most_whole   1000
     variable table        {}
     variable cellname     {}
     variable operating    {}
     variable groups       {}
+
+    # Where the loaded design file stands, so that a later message can name
+    # the file and line of a request. design is the path as given, lines
+    # maps each instance, requested or fixed, to the line of the file that
+    # sized it, and corner_line is the line of the corner line. All three
+    # are empty until load_design runs, and a line that cannot be found is
+    # left out of lines.
+    variable design       {}
+    variable lines        {}
+    variable corner_line  {}
 }
 
 # ----------------------------------------------------------------------------
@@ -41,11 +52,17 @@ proc ::sizes::decimal {value} {
     return $number
 }
 
+# A whole number is read in full, never clamped as scan %d clamps a long
+# one to 2^63-1, so that a bound check sees the number as written.
 proc ::sizes::whole {value} {
     if {![regexp {^[0-9]+$} $value]} {
         return {}
     }
-    return [scan $value %d]
+    set digits [string trimleft $value 0]
+    if {$digits eq {}} {
+        return 0
+    }
+    return [expr {$digits + 0}]
 }
 
 proc ::sizes::word {value} {
@@ -94,14 +111,38 @@ proc ::sizes::cell {name} {
     set table {}
 }
 
+# The line of the design file that runs the current command. source keeps
+# the line of each command in its frame, and the walk goes outwards so that
+# a command inside a loop or a procedure of the file gets its own line.
+proc ::sizes::design_line {} {
+    variable design
+    if {$design eq {}} {
+        return {}
+    }
+    set path [file normalize $design]
+    for {set level [info frame]} {$level > 0} {incr level -1} {
+        set frame [info frame $level]
+        if {[dict get $frame type] eq "source" && [dict exists $frame file]
+                && [dict get $frame file] eq $path} {
+            return [dict get $frame line]
+        }
+    }
+    return {}
+}
+
 # A new instance needs a name of one word that no line above has used.
 proc ::sizes::claim {instance} {
     variable table
+    variable lines
     if {![word $instance]} {
         error "sizes: instance name '$instance' is not a word of letters, digits and underscores"
     }
     if {[dict exists $table $instance]} {
         error "sizes: instance $instance is sized twice"
+    }
+    set line [design_line]
+    if {$line ne {}} {
+        dict set lines $instance $line
     }
 }
 
@@ -114,6 +155,7 @@ proc ::sizes::add {instance model w l fingers count} {
 # One checked row of the size table.
 proc ::sizes::row {instance model w l fingers count} {
     variable resolution
+    variable most_whole
     if {![word $model]} {
         error "sizes: instance $instance has no valid model ($model)"
     }
@@ -131,6 +173,9 @@ proc ::sizes::row {instance model w l fingers count} {
         set number [whole $value]
         if {$number eq {} || $number < 1} {
             error "sizes: instance $instance needs a whole number of $what, not $value"
+        }
+        if {$number > $most_whole} {
+            error "sizes: instance $instance has $what $value, more than $most_whole"
         }
         set size($what) $number
     }
@@ -201,15 +246,27 @@ proc ::sizes::request {instance args} {
     if {[catch {dict size $fields}] || [llength $fields] == 0} {
         error "sizes: request $instance is not a list of field and value"
     }
+
+    # A dict keeps the last of two values for one field, so a field given
+    # twice is refused here before the second value can hide the first.
+    set seen {}
+    foreach {field value} $fields {
+        if {$field in $seen} {
+            error "sizes: request $instance gives field $field twice"
+        }
+        lappend seen $field
+    }
     dict set table $instance [dict create request $fields]
 }
 
 proc ::sizes::corner {corner temp} {
     variable operating
+    variable corner_line
     if {$operating ne {}} {
         error "sizes: a second corner line, after corner [join $operating { }]"
     }
-    set operating [list $corner $temp]
+    set operating   [list $corner $temp]
+    set corner_line [design_line]
 }
 
 proc ::sizes::group {args} {
@@ -249,19 +306,31 @@ proc ::sizes::load_design {path} {
     variable cellname
     variable operating
     variable groups
-    set table     {}
-    set cellname  {}
-    set operating {}
-    set groups    {}
+    variable design
+    variable lines
+    variable corner_line
+    set table       {}
+    set cellname    {}
+    set operating   {}
+    set groups      {}
+    set design      {}
+    set lines       {}
+    set corner_line {}
     if {![file isfile $path] || ![file readable $path]} {
         error "sizes: cannot read design file $path"
     }
+    set design $path
     if {[catch {namespace eval ::sizes [list source $path]} message options]} {
         set trace [dict get $options -errorinfo]
         if {[regexp {\(file "[^"]*" line ([0-9]+)\)} $trace -> line]} {
             error "$path line $line: $message"
         }
         error "$path: $message"
+    }
+
+    # The cell names the netlist, the layout and every invariant label.
+    if {$cellname eq {}} {
+        error "sizes: $path has no cell line"
     }
     if {[dict size $table] == 0} {
         error "sizes: $path sizes no instance"
@@ -308,15 +377,31 @@ proc ::sizes::write {path} {
     close $channel
 }
 
+# The table is read as bytes, and a byte outside printable ASCII, apart
+# from the blanks that a line is trimmed of, is refused. Tcl trims a
+# Unicode blank such as U+202F or a byte-order mark, which Python does not,
+# so the layout's reader takes the same bytes only under this one rule.
 proc ::sizes::read {path} {
     variable columns
     variable resolution
+    variable most_whole
     if {![file isfile $path] || ![file readable $path]} {
         error "sizes: cannot read size table $path"
     }
     set channel [open $path r]
+    fconfigure $channel -translation binary
     set text [::read $channel]
     close $channel
+    set text [string map [list \r\n \n \r \n] $text]
+
+    # bytes
+    if {[regexp -indices {[^\x20-\x7e\t\n\v\f\x00]} $text found]} {
+        set index [lindex $found 0]
+        set line  [expr {[regexp -all {\n} [string range $text 0 $index]] + 1}]
+        scan [string index $text $index] %c byte
+        error "sizes: $path line $line holds byte [format 0x%02X $byte], which is not printable ASCII"
+    }
+
     set lines [split [string trim $text] \n]
     if {[string trim [lindex $lines 0]] ne [join $columns ,]} {
         error "sizes: $path has no header [join $columns ,]"
@@ -358,6 +443,9 @@ proc ::sizes::read {path} {
             if {$size($what) eq {} || $size($what) < 1} {
                 error "sizes: $path line $number ($instance) has a bad $what: $value"
             }
+            if {$size($what) > $most_whole} {
+                error "sizes: $path line $number ($instance) has $what $value, more than $most_whole"
+            }
         }
         if {abs($size(w_um) / $size(fingers) - $size(finger_w_um)) > 1e-3} {
             error "sizes: $path line $number ($instance) finger width $size(finger_w_um) is not W over fingers"
@@ -376,14 +464,6 @@ proc ::sizes::read {path} {
 # Template filling
 # ----------------------------------------------------------------------------
 
-proc ::sizes::kit_models {kit} {
-    variable kits
-    if {![dict exists $kits $kit]} {
-        error "sizes: unknown kit $kit (known: [join [dict keys $kits] {, }])"
-    }
-    return [dict get $kits $kit]
-}
-
 proc ::sizes::parameters {row} {
     set w [format_number [dict get $row w_um]]
     set l [format_number [dict get $row l_um]]
@@ -396,11 +476,12 @@ proc ::sizes::parameters {row} {
 # Copies of a counted device join in series where a net is written A@B,
 # the copy's end towards A on the chain from A to B. Copy k of N has
 # A_B_(k-1) on its A side and A_B_k on its B side, and the chain's ends
-# are the nets A and B themselves.
+# are the nets A and B themselves. The end met first on a line names the
+# inner nets, so a line that starts with B@A gives B_A_k.
 proc ::sizes::chain {nets copy count} {
     set words {}
     foreach word [regexp -all -inline {\S+|\s+} $nets] {
-        if {[regexp {^(\w+)@(\w+)$} $word -> near far] && $near ne $far} {
+        if {[regexp {^(\w+)@(\w+)$} $word -> near far]} {
             if {[info exists ends($far,$near)]} {
                 set first $far
                 set last  $near
@@ -418,58 +499,150 @@ proc ::sizes::chain {nets copy count} {
             } else {
                 set word ${first}_${last}_$step
             }
-        } elseif {[string match *@* $word]} {
-            error "sizes: chain net '$word' is not of the form A@B with two nets"
         }
         append words $word
     }
     return $words
 }
 
+# The chains of one template line, each as the pair of ends that names its
+# inner nets. A chain written at one end only would leave its copies
+# dangling, so each A@B needs a B@A on the same line.
+proc ::sizes::links {nets where} {
+    set pairs {}
+    set written {}
+    foreach word [regexp -all -inline {\S+} $nets] {
+        if {![string match *@* $word]} {
+            continue
+        }
+        if {![regexp {^(\w+)@(\w+)$} $word -> near far] || $near eq $far} {
+            error "sizes: $where has chain net '$word', which is not of the form A@B with two nets"
+        }
+        dict set written $near@$far 1
+        if {[list $near $far] ni $pairs && [list $far $near] ni $pairs} {
+            lappend pairs [list $near $far]
+        }
+    }
+    foreach word [dict keys $written] {
+        lassign [split $word @] near far
+        if {![dict exists $written $far@$near]} {
+            error "sizes: $where has chain net $word without its other end $far@$near"
+        }
+    }
+    return $pairs
+}
+
 # A template line ends in {{NAME}}, where the model and sizes of instance
 # NAME go. An instance with a count above one is written that many times,
 # with _1, _2 ... after its name, because ngspice can drop m= on a
 # subcircuit. For the same reason a template line may not add m= itself.
-proc ::sizes::fill {template table kit} {
-    set models [kit_models $kit]
-    set used {}
-    set output {}
+# The template's name, when given, heads every message.
+proc ::sizes::fill {template table kit {source {}}} {
+    variable kits
+    set title [expr {$source eq {} ? "template" : "template $source"}]
+    if {![dict exists $kits $kit]} {
+        error "sizes: $title is filled for unknown kit $kit (known: [join [dict keys $kits] {, }])"
+    }
+    set models [dict get $kits $kit]
+
+    # lines, placeholders and written nets
+    set parsed {}
+    set nets   {}
+    set placed {}
     set number 0
     foreach line [split $template \n] {
         incr number
+        set where "$title line $number"
         if {[regexp {^\s*\*} $line]} {
-            lappend output $line
+            lappend parsed [list $line]
             continue
         }
         if {![regexp {^([A-Za-z]\S*)(.*)\{\{(\w+)\}\}(.*)$} $line -> name before instance after]} {
             if {[string match *\{\{* $line]} {
-                error "sizes: template line $number has a placeholder that does not parse: $line"
+                error "sizes: $where has a placeholder that does not parse: $line"
             }
-            lappend output $line
+            foreach word [regexp -all -inline {\S+} $line] {
+                if {[regexp {\w@\w} $word]} {
+                    error "sizes: $where has chain net '$word' on a line without a placeholder"
+                }
+                if {![dict exists $nets $word]} {
+                    dict set nets $word $number
+                }
+            }
+            lappend parsed [list $line]
             continue
         }
         if {[string match *\{\{* $before] || [string match *\{\{* $after]} {
-            error "sizes: template line $number holds more than one placeholder: $line"
+            error "sizes: $where holds more than one placeholder: $line"
         }
         if {[regexp -nocase {(^|\s)m\s*=} $after]} {
-            error "sizes: template line $number gives instance $instance an m= multiplier: $line"
+            error "sizes: $where gives instance $instance an m= multiplier: $line"
         }
         if {[string trim $after] ne {}} {
-            error "sizes: template line $number has words after its placeholder: $line"
+            error "sizes: $where has words after its placeholder: $line"
         }
         if {![dict exists $table $instance]} {
-            error "sizes: instance $instance has no size (template line $number)"
+            error "sizes: $where places instance $instance, which has no size"
         }
-        if {$instance in $used} {
-            error "sizes: instance $instance is placed twice in the template (line $number)"
+        if {[dict exists $placed $instance]} {
+            error "sizes: $where places instance $instance again, after line [dict get $placed $instance]"
         }
-        set row [dict get $table $instance]
-        set model [dict get $row model]
+        set model [dict get $table $instance model]
         if {$model ni $models} {
-            error "sizes: instance $instance uses $model, which kit $kit does not have"
+            error "sizes: $where places instance $instance of model $model, which kit $kit does not have"
         }
-        lappend used $instance
-        set card "$model [parameters $row]"
+        set pairs [links $before $where]
+        foreach word [regexp -all -inline {\S+} $before] {
+            foreach net [split $word @] {
+                if {![dict exists $nets $net]} {
+                    dict set nets $net $number
+                }
+            }
+        }
+        dict set placed $instance $number
+        lappend parsed [list $line $number $name $before $instance $after $pairs]
+    }
+    foreach instance [dict keys $table] {
+        if {![dict exists $placed $instance]} {
+            error "sizes: instance $instance is sized but not in $title"
+        }
+    }
+
+    # An inner net is named after its chain's ends, so a net of that name
+    # written elsewhere, or a second chain between the same ends, would be
+    # joined to it without a word.
+    set inner {}
+    foreach entry $parsed {
+        if {[llength $entry] == 1} {
+            continue
+        }
+        lassign $entry line number name before instance after pairs
+        set count [dict get $table $instance count]
+        foreach pair $pairs {
+            lassign $pair first last
+            for {set step 1} {$step < $count} {incr step} {
+                set net ${first}_${last}_$step
+                if {[dict exists $nets $net]} {
+                    error "sizes: $title line $number chains instance $instance through net $net, which line [dict get $nets $net] also uses"
+                }
+                if {[dict exists $inner $net]} {
+                    error "sizes: $title line $number chains instance $instance through net $net, which the chain of line [dict get $inner $net] also uses"
+                }
+                dict set inner $net $number
+            }
+        }
+    }
+
+    # netlist
+    set output {}
+    foreach entry $parsed {
+        if {[llength $entry] == 1} {
+            lappend output [lindex $entry 0]
+            continue
+        }
+        lassign $entry line number name before instance after pairs
+        set row   [dict get $table $instance]
+        set card  "[dict get $row model] [parameters $row]"
         set count [dict get $row count]
         if {$count == 1} {
             lappend output "$name[chain $before 1 1]$card$after"
@@ -477,11 +650,6 @@ proc ::sizes::fill {template table kit} {
             for {set copy 1} {$copy <= $count} {incr copy} {
                 lappend output "${name}_$copy[chain $before $copy $count]$card$after"
             }
-        }
-    }
-    foreach instance [dict keys $table] {
-        if {$instance ni $used} {
-            error "sizes: instance $instance is sized but not in the template"
         }
     }
     return [join $output \n]

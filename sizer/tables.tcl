@@ -20,8 +20,8 @@ namespace eval ::tables {
     variable temperatures {-20 27}
 
     # grid keys
-    variable finger_widths {0.5 1 2 5}
-    variable lengths       {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 5 8 10}
+    variable finger_widths {0.15 0.25 0.5 1 2 5}
+    variable lengths       {0.13 0.25 0.35 0.5 0.75 1 2 5 8 10}
     variable vgs_step      0.02
     variable vgs_top       1.2
     variable vds_fine      {0 0.2 0.01}
@@ -160,11 +160,18 @@ proc ::tables::vector {model name} {
     return "@n.xm.n$model\[$name\]"
 }
 
-# One sweep file a finger width, length, VSB and VDS range.
+# One sweep file a finger width, length, VSB and VDS range, with the gate
+# and drain voltages in mV that it must hold.
 proc ::tables::sweeps {} {
     variable finger_widths
     variable lengths
     variable vsbs
+    variable vds_fine
+    variable vds_coarse
+    set gates [lmap value [vgs_values] {mv $value}]
+    set drains [dict create \
+        fine   [lmap value [steps {*}$vds_fine] {mv $value}] \
+        coarse [lmap value [steps {*}$vds_coarse] {mv $value}]]
     set list {}
     set index 0
     foreach finger $finger_widths {
@@ -172,7 +179,8 @@ proc ::tables::sweeps {} {
             foreach vsb $vsbs {
                 foreach range {fine coarse} {
                     lappend list [dict create file sweep_[incr index].txt \
-                        finger $finger length $length vsb $vsb range $range]
+                        finger $finger length $length vsb $vsb range $range \
+                        gates $gates drains [dict get $drains $range]]
                 }
             }
         }
@@ -273,21 +281,55 @@ proc ::tables::schema {} {
             FROM point;"] \n]
 }
 
-# Reads one wrdata file into the open database. Every row must hold a
-# number in every column, and its gate and drain voltages must lie on the
-# grid of the sweep, so a cut or shifted file fails here.
+# The columns of a wrdata file, in the order ngspice writes them.
+proc ::tables::staged_columns {} {
+    variable vectors
+    return [concat sweep vg vd $vectors]
+}
+
+# Runs of blanks become one space, and no line begins or ends with one, so
+# that SQLite can split the rows on a single space. The short map does an
+# ngspice file in one pass, and the long one serves a file spaced otherwise.
+proc ::tables::normalise {text} {
+    set text [string map {" \n " "\n" " \n" "\n" "  " " "} $text]
+    while {[regexp {[\t\r\v\f]|  | \n|\n } $text]} {
+        set text [string map {" \n " "\n" " \n" "\n" "\n " "\n" "  " " "
+            \t " " \r " " \v " " \f " "} $text]
+    }
+    return $text
+}
+
+# The fields of one line of a text, counted from 1, split at the blanks
+# that normalise knows. The first line is taken apart without splitting the
+# whole text.
+proc ::tables::fields {text number} {
+    if {$number == 1} {
+        set end [string first \n $text]
+        if {$end >= 0} {
+            set text [string range $text 0 $end-1]
+        }
+        return [regexp -all -inline {[^ \t\r\v\f\n]+} $text]
+    }
+    return [regexp -all -inline {[^ \t\r\v\f\n]+} [lindex [split $text \n] $number-1]]
+}
+
+# Reads one wrdata file into the open database. SQLite's copy loads the
+# file whole into a staging table of REAL columns, where a field that SQLite
+# cannot read as a number stays text. Every row must hold a finite number
+# in every column, and the rows must cover the gate and drain grid of the
+# sweep once each, so a cut, shifted or doubled file fails here.
 proc ::tables::import_sweep {db path sweep model sign} {
     variable vectors
-    variable vds_fine
-    variable vds_coarse
     if {![file readable $path]} {
         error "tables: ngspice wrote no [file tail $path]"
     }
+
+    # header
     set channel [open $path r]
-    set text [read $channel]
+    fconfigure $channel -translation binary
+    set text [string trim [read $channel]]
     close $channel
-    set lines [split [string trim $text] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set header [fields $text 1]
     set expected [list v-sweep v(g) v(d)]
     foreach name $vectors {
         lappend expected [vector $model $name]
@@ -301,59 +343,91 @@ proc ::tables::import_sweep {db path sweep model sign} {
         }
     }
 
+    # staging table
+    set staged [staged_columns]
+    $db eval "CREATE TEMP TABLE IF NOT EXISTS staged ([join [lmap name $staged {string cat $name " REAL"}] {, }])"
+    $db eval {DELETE FROM staged}
+
+    # SQLite's copy commits whatever transaction is open, so the import may
+    # not run inside one. The header becomes row 1, which makes each rowid
+    # the line number in the file. The file is read and written as bytes,
+    # so that SQLite sees what ngspice wrote.
+    set channel [file tempfile scratch]
+    fconfigure $channel -translation binary
+    set body {}
+    if {[string first \n $text] >= 0} {
+        set body [string trimleft [string range $text [string first \n $text]+1 end] " "]
+    }
+    puts -nonewline $channel [normalise "[join $header " "]\n$body"]
+    close $channel
+    set failed [catch {$db copy abort staged $scratch " "} message]
+    file delete $scratch
+    if {$failed} {
+        if {![regexp {line ([0-9]+): expected} $message -> number]} {
+            error "tables: $path: $message"
+        }
+        error "tables: $path line $number has [llength [fields $text $number]] fields, not [llength $expected]"
+    }
+
+    # numbers and grid, line by line
+    set gates  [dict get $sweep gates]
+    set drains [dict get $sweep drains]
+    set cases  {}
+    set index  0
+    foreach name $staged {
+        lappend cases "WHEN typeof($name) <> 'real' OR abs($name) > 1e300 THEN [incr index]"
+    }
+    set keyed "SELECT rowid AS line,
+        CAST(round(\$sign * vg * 1000) AS INTEGER) AS vgs,
+        CAST(round(\$sign * vd * 1000) AS INTEGER) AS vds, * FROM staged WHERE rowid > 1"
+    $db eval "SELECT line, vgs, vds, CASE [join $cases { }] END AS bad FROM ($keyed)
+        WHERE bad IS NOT NULL OR vgs NOT IN ([join $gates ,]) OR vds NOT IN ([join $drains ,])
+        ORDER BY line LIMIT 1" {
+        if {$bad ne {}} {
+            set value [lindex [fields $text $line] $bad-1]
+            error "tables: $path line $line holds '$value', which is no number"
+        }
+        error "tables: $path line $line lies off the grid (VGS $vgs mV, VDS $vds mV)"
+    }
+
+    # PSP gives the overlap and junction capacitances apart from the
+    # intrinsic ones, and the gate sees them all, so the stored cgg, cgs,
+    # cgd and cdd are totals. fT from the intrinsic cgg alone read 39 %
+    # high against an AC run.
     set finger [nm [dict get $sweep finger]]
     set length [nm [dict get $sweep length]]
     set vsb    [mv [dict get $sweep vsb]]
-    set range  [expr {[dict get $sweep range] eq "fine" ? $vds_fine : $vds_coarse}]
-    set gates  {}
-    set drains {}
-    foreach value [vgs_values] {
-        dict set gates [mv $value] 1
-    }
-    foreach value [steps {*}$range] {
-        dict set drains [mv $value] 1
-    }
-    set rows   0
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $expected]} {
-            error "tables: $path line $number has [llength $fields] fields, not [llength $expected]"
-        }
-        foreach value $fields {
-            if {![finite $value]} {
-                error "tables: $path line $number holds '$value', which is no number"
-            }
-        }
-        set vgs [mv [expr {$sign * [lindex $fields 1]}]]
-        set vds [mv [expr {$sign * [lindex $fields 2]}]]
-        if {![dict exists $gates $vgs] || ![dict exists $drains $vds]} {
-            error "tables: $path line $number lies off the grid (VGS $vgs mV, VDS $vds mV)"
-        }
-        lassign [lrange $fields 3 end] ids gm gds gmb cgg cgs cgd cdd vth sid sfl cgsol cgdol cjd
+    set insert "INSERT INTO point (finger_nm, length_nm, vsb_mv, vds_mv, vgs_mv,
+            ids, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, sid, sfl)
+        SELECT \$finger, \$length, \$vsb, vds, vgs,
+            ids, gm, gds, gmb, cgg + cgsol + cgdol, cgs + cgsol, cgd + cgdol,
+            cdd + cgdol + cjd, vth, sid, sfl
+        FROM ($keyed)"
 
-        # PSP gives the overlap and junction capacitances apart from the
-        # intrinsic ones, and the gate sees them all, so the stored cgg, cgs,
-        # cgd and cdd are totals. fT from the intrinsic cgg alone read 39 %
-        # high against an AC run.
-        set cgg [expr {$cgg + $cgsol + $cgdol}]
-        set cgs [expr {$cgs + $cgsol}]
-        set cgd [expr {$cgd + $cgdol}]
-        set cdd [expr {$cdd + $cgdol + $cjd}]
-        $db eval {INSERT INTO point VALUES ($finger, $length, $vsb, $vds, $vgs,
-            $ids, $gm, $gds, $gmb, $cgg, $cgs, $cgd, $cdd, $vth, $sid, $sfl)}
-        incr rows
+    # A point twice in the file, or already stored by another file, breaks
+    # the key of the table. The file's own repeat is named by its lines.
+    set points [expr {[llength $gates] * [llength $drains]}]
+    set rows [$db onecolumn {SELECT count(*) FROM staged WHERE rowid > 1}]
+    if {[catch {$db transaction {$db eval $insert}} message]} {
+        $db eval "SELECT line, first, vgs, vds FROM (SELECT line, vgs, vds,
+            min(line) OVER (PARTITION BY vgs, vds) AS first FROM ($keyed))
+            WHERE line > first ORDER BY line LIMIT 1" {
+            error "tables: $path line $line repeats the point of line $first (VGS $vgs mV, VDS $vds mV)"
+        }
+        error "tables: $path: $message"
+    }
+    if {$rows != $points} {
+        error "tables: $path holds $rows points, not the $points of its sweep"
     }
     return $rows
 }
 
+# Runs ngspice on the whole grid and imports its sweeps. Returns the point
+# count and the seconds spent in ngspice and in the import.
 proc ::tables::build {kitname model corner temp output folder} {
-    variable finger_widths
-    variable lengths
-    variable vsbs
+    # an unknown point or device fails before the run
     check_point $corner $temp
-    set sign [dict get [device $kitname $model] sign]
+    device $kitname $model
 
     file delete -force $folder
     file mkdir $folder
@@ -364,9 +438,11 @@ proc ::tables::build {kitname model corner temp output folder} {
     puts $channel [script $kitname $model $corner $temp]
     close $channel
 
+    set started [clock milliseconds]
     if {[catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b table.sp > table.log 2>&1"} message]} {
         error "tables: ngspice failed on $folder/table.sp: $message"
     }
+    set simulated [clock milliseconds]
     set channel [open [file join $folder table.log] r]
     set log [read $channel]
     close $channel
@@ -374,8 +450,23 @@ proc ::tables::build {kitname model corner temp output folder} {
         error "tables: $folder/table.sp: $line"
     }
 
-    # The database is written under another name and renamed at the end,
-    # so an interrupted build never leaves a table that looks whole.
+    set points [import_table $kitname $model $corner $temp $output $folder]
+    return [dict create points $points \
+        ngspice [expr {($simulated - $started) / 1000.0}] \
+        import  [expr {([clock milliseconds] - $simulated) / 1000.0}]]
+}
+
+# Imports the sweep files of one ngspice run into a new table. The database
+# is written under another name and renamed at the end, so an interrupted
+# or refused import never leaves a table that looks whole. For the same
+# reason the partial file needs neither a journal on disk nor a sync.
+proc ::tables::import_table {kitname model corner temp output folder} {
+    variable finger_widths
+    variable lengths
+    variable vsbs
+    check_point $corner $temp
+    set sign [dict get [device $kitname $model] sign]
+
     set partial $output.partial
     file delete -force $partial
     file mkdir [file dirname $output]
@@ -384,6 +475,11 @@ proc ::tables::build {kitname model corner temp output folder} {
         * [llength $finger_widths] * [llength $lengths] * [llength $vsbs]}]
     set total 0
     if {[catch {
+        db eval {
+            PRAGMA journal_mode = MEMORY;
+            PRAGMA synchronous  = OFF;
+            PRAGMA temp_store   = MEMORY;
+        }
         db eval [schema]
         db transaction {
             foreach {key value} [list \
@@ -402,11 +498,11 @@ proc ::tables::build {kitname model corner temp output folder} {
                     vgs_mv       [lmap value [vgs_values] {mv $value}]] {
                 db eval {INSERT INTO meta VALUES ($key, $value)}
             }
-            foreach sweep [sweeps] {
-                set path [file join $folder [dict get $sweep file]]
-                incr total [import_sweep ::tables::db $path $sweep $model $sign]
-                file delete $path
-            }
+        }
+        foreach sweep [sweeps] {
+            set path [file join $folder [dict get $sweep file]]
+            incr total [import_sweep ::tables::db $path $sweep $model $sign]
+            file delete $path
         }
         if {$total != $expected} {
             error "tables: $model $corner $temp holds $total points, not the $expected of the grid"
@@ -419,6 +515,26 @@ proc ::tables::build {kitname model corner temp output folder} {
     db close
     file rename -force $partial $output
     return $total
+}
+
+# The line that make_table.tcl prints for a built table, and its reading
+# by the benchmark, which must find it once.
+proc ::tables::report {output built} {
+    return [format "tables: %s holds %d points, ngspice %.2f s, import %.2f s" $output \
+        [dict get $built points] [dict get $built ngspice] [dict get $built import]]
+}
+
+proc ::tables::read_report {text} {
+    set pattern {^tables: .* holds ([0-9]+) points, ngspice ([0-9]+\.[0-9]+) s, import ([0-9]+\.[0-9]+) s$}
+    set found [regexp -all -inline -line $pattern $text]
+    if {[llength $found] != 4} {
+        error "tables: [expr {[llength $found] / 4}] build reports where one belongs"
+    }
+    lassign $found -> points ngspice import
+    if {$ngspice == 0} {
+        error "tables: the build report gives the ngspice run no time"
+    }
+    return [dict create points $points ngspice $ngspice import $import]
 }
 
 proc ::tables::simulator_version {} {

@@ -223,7 +223,7 @@ test invariant-6.1 {a request the sizer refuses is a miss with its reason} -cons
     set path [pending_copy invariant_pending.txt]
     lassign [script ihp-sg13g2 [file join $root build tables] [file join $scratch run] $path \
         [case invariant_refused.tcl]] status output
-    list $status [regexp {miss sizer:invariant:refused.MX@tt_27 +The sizer gives no point: sizer: MX asks for VDS 1300 mV} $output] \
+    list $status [regexp {miss sizer:invariant:refused.MX@tt_27 +The sizer gives no point: \S*invariant_refused.tcl line 8: sizer: MX asks for VDS 1300 mV} $output] \
         [string match *sizer:invariant:refused.MX@tt_27* [contents $path]]
 } -result {1 1 1}
 

@@ -258,5 +258,36 @@ foreach {number name field value} {
     } -result "refused: sizes: [case $name.csv] line 3 (M2) has a bad $field: $value"
 }
 
+# ----------------------------------------------------------------------------
+# Bytes and bounds both readers refuse
+# ----------------------------------------------------------------------------
+
+# Tcl trims a byte-order mark and U+202F as blanks and Python keeps them,
+# and scan %d clamps a long whole number, so each of these is pinned to
+# the refusal both readers must give.
+foreach {number name refusal} {
+    5.1 table_bom_header         {line 1 holds byte 0xEF, which is not printable ASCII}
+    5.2 table_count_nnbsp        {line 3 holds byte 0xE2, which is not printable ASCII}
+    5.3 table_count_nul_overlong {line 3 holds byte 0xC0, which is not printable ASCII}
+    5.4 table_count_1001         {line 3 (M2) has count 1001, more than 1000}
+    5.5 table_count_huge         {line 3 (M2) has count 99999999999999999999, more than 1000}
+    5.6 table_fingers_1001       {line 3 (M2) has fingers 1001, more than 1000}
+    5.7 table_fingers_huge       {line 3 (M2) has fingers 99999999999999999999, more than 1000}
+} {
+    test layout-$number "$name is refused by both readers" -body {
+        list [tcl_verdict [case $name.csv]] [layout_verdict [dict get $runs $name]]
+    } -result [lrepeat 2 "refused: sizes: [case $name.csv] $refusal"]
+}
+
+foreach {number name} {
+    5.8  table_count_1000
+    5.9  table_fingers_1000
+    5.10 table_crlf
+} {
+    test layout-$number "$name passes both readers" -body {
+        list [tcl_verdict [case $name.csv]] [layout_verdict [dict get $runs $name]]
+    } -result {passed passed}
+}
+
 file delete -force $probes
 cleanupTests

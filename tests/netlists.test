@@ -8,6 +8,7 @@ configure {*}$argv
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+source [file join $root sizer sizes.tcl]
 
 # ----------------------------------------------------------------------------
 # Netlist check
@@ -146,6 +147,39 @@ foreach template $templates {
         close $channel
         string match *\{\{* $text
     } -result 0
+}
+
+# ----------------------------------------------------------------------------
+# Committed templates
+# ----------------------------------------------------------------------------
+
+# Each template is filled from a made-up table that gives every placeholder
+# the same count, so that its chains are checked without the gm/ID tables.
+proc fill_every {template count} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set table {}
+    foreach {match instance} [regexp -all -inline {\{\{(\w+)\}\}} $text] {
+        dict set table $instance [dict create model sg13_lv_nmos w_um 1.0 l_um 1.0 \
+            fingers 1 finger_w_um 1.0 count $count]
+    }
+    set netlist [::sizes::fill $text $table ihp-sg13g2 $template]
+    set cards 0
+    foreach line [split $netlist \n] {
+        incr cards [regexp {sg13_lv_nmos w=1u l=1u ng=1$} $line]
+    }
+    list [expr {$cards == [dict size $table] * $count}] [string match *@* $netlist] \
+        [string match *\{\{* $netlist]
+}
+
+foreach template $templates {
+    set cell [file rootname [file tail $template]]
+    foreach count {1 3} {
+        test netlists-4.$cell-$count "committed $cell template fills with every count at $count" -body {
+            fill_every $template $count
+        } -result {1 0 0}
+    }
 }
 
 cleanupTests

@@ -188,7 +188,7 @@ test sizer-1.21 {a count written as a fraction fails} -body {
 
 test sizer-1.17 {a device other than nmos or pmos fails naming it} -body {
     check device nfet
-} -returnCodes error -result {sizer: device nfet is neither nmos nor pmos}
+} -returnCodes error -result {sizer: request M1 asks for device nfet, which is neither nmos nor pmos}
 
 test sizer-1.18 {a request with a field and no value fails} -body {
     ::sizer::check M1 {device nmos l}
@@ -286,6 +286,37 @@ test sizer-2.10 {a table of another temperature under the 27 C name is refused} 
 } -returnCodes error -match glob \
     -result {sizer: table *cold/sg13_lv_nmos_tt_27.db holds temperature -20, not the 27 asked for}
 
+# A garbled table is raised with the table's own error code, so that the
+# size run and the invariant stop on it and never count a refused request.
+proc table_fault {script} {
+    set status [catch {uplevel 1 $script} message options]
+    return [list $status [lrange [dict get $options -errorcode] 0 1] $message]
+}
+
+test sizer-2.11 {an NMOS table whose meta gives type pmos is garbled} -setup {
+    use_fixture type_pmos sizer_type_pmos.sql
+} -body {
+    table_fault {size {*}$inside}
+} -match glob -result {1 {SIZER TABLE} {sizer: table *type_pmos/sg13_lv_nmos_tt_27.db is garbled: its meta gives type pmos where sg13_lv_nmos needs nmos}}
+
+test sizer-2.12 {a table whose meta names kit nokit is garbled} -setup {
+    use_fixture kit_nokit sizer_kit_nokit.sql
+} -body {
+    table_fault {size {*}$inside}
+} -match glob -result {1 {SIZER TABLE} {sizer: table *kit_nokit/sg13_lv_nmos_tt_27.db is garbled: its meta gives kit nokit where sg13_lv_nmos needs ihp-sg13g2}}
+
+test sizer-2.13 {a curve with its drain current negated is garbled and no refusal} -setup {
+    use_fixture negated sizer_negated.sql
+} -body {
+    table_fault {size {*}$inside}
+} -match glob -result {1 {SIZER TABLE} {sizer: table *negated/sg13_lv_nmos_tt_27.db holds ids -* A at VGS 400 mV, finger 1000 nm, L 500 nm, VSB 0 mV, VDS 500 mV, which is garbled}}
+
+test sizer-2.14 {the same request on the whole fixture is sized} -setup {
+    use_fixture whole
+} -body {
+    dict get [size {*}$inside] model
+} -result sg13_lv_nmos
+
 # ----------------------------------------------------------------------------
 # Table range
 # ----------------------------------------------------------------------------
@@ -316,21 +347,21 @@ test sizer-3.4 {an untabulated L of 0.6 um fails listing the lengths} -constrain
 } -body {
     size l 0.6
 } -returnCodes error -match glob \
-    -result {sizer: M1 asks for L 0.6 um, which is not tabulated (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 5, 8, 10 um, *)}
+    -result {sizer: M1 asks for L 0.6 um, which is not tabulated (0.13, 0.25, 0.35, 0.5, 0.75, 1, 2, 5, 8, 10 um, *)}
 
-test sizer-3.5 {a finger width of 0.4 um fails giving the range} -constraints tables -setup {
+test sizer-3.5 {a finger width of 0.1 um fails giving the range} -constraints tables -setup {
     use_tables
 } -body {
-    size finger 0.4
+    size finger 0.1
 } -returnCodes error -match glob \
-    -result {sizer: M1 asks for finger width 400 nm, outside the table's 500 to 5000 nm (*)}
+    -result {sizer: M1 asks for finger width 100 nm, outside the table's 150 to 5000 nm (*)}
 
 test sizer-3.6 {a finger width of 6 um fails giving the range} -constraints tables -setup {
     use_tables
 } -body {
     size finger 6
 } -returnCodes error -match glob \
-    -result {sizer: M1 asks for finger width 6000 nm, outside the table's 500 to 5000 nm (*)}
+    -result {sizer: M1 asks for finger width 6000 nm, outside the table's 150 to 5000 nm (*)}
 
 # ----------------------------------------------------------------------------
 # Limits
@@ -366,16 +397,24 @@ test sizer-4.5 {a finger width of 0.5 um passes} -constraints tables -setup {
     dict get [size finger 0.5] finger
 } -result 0.5
 
-test sizer-4.6 {a finger width of 0.49 um fails} -constraints tables -setup {
+test sizer-4.6 {a finger width of 0.149 um fails} -constraints tables -setup {
     use_tables
 } -body {
-    size finger 0.49
-} -returnCodes error -match glob -result {sizer: M1 asks for finger width 490 nm, outside *}
+    size finger 0.149
+} -returnCodes error -match glob -result {sizer: M1 asks for finger width 149 nm, outside *}
 
+test sizer-4.20 {a width that needs over 1000 fingers is refused} -constraints tables -setup {
+    use_tables
+} -body {
+    ::sizer::size M1 [dict merge [without gmid] {vgs 0.1 id 1e-3}]
+} -returnCodes error -match glob -result {sizer: M1 needs * fingers, more than the 1000 a device may have}
+
+# One 5 um finger carries about 9 uA at gm/ID 15, so the request asks
+# for that much and is drawn at its target.
 test sizer-4.7 {a finger width of 5 um passes} -constraints tables -setup {
     use_tables
 } -body {
-    dict get [size finger 5] finger
+    dict get [size finger 5 id 9e-6] finger
 } -result 5.0
 
 test sizer-4.8 {a finger width of 5.01 um fails} -constraints tables -setup {
@@ -418,19 +457,29 @@ test sizer-4.12 {a gm/ID 0.5 % under the curve's last point fails} -constraints 
 # carries, and the ID of one 5 um finger the most.
 test sizer-4.13 {one finger 2 % over the least width passes} -constraints tables -setup {
     use_tables
-    set edge [finger_current 500]
+    set edge [finger_current 150]
 } -body {
     set result [::sizer::size M1 [without gmid vgs 0.4 id [expr {1.02 * $edge}]]]
     set finger [dict get $result finger]
-    list [dict get $result fingers] [expr {$finger >= 0.5 && $finger <= 0.52}]
+    list [dict get $result fingers] [expr {$finger >= 0.15 && $finger <= 0.16}]
 } -result {1 1}
 
-test sizer-4.14 {one finger 2 % under the least width fails} -constraints tables -setup {
+# A finger under the kit's least width is drawn at that width where the
+# device still meets its target, here 0.5 mV off the VGS asked.
+test sizer-4.14 {one finger 2 % under the least width is drawn at the least width} -constraints tables -setup {
     use_tables
-    set edge [finger_current 500]
+    set edge [finger_current 150]
 } -body {
-    ::sizer::size M1 [without gmid vgs 0.4 id [expr {0.98 * $edge}]]
-} -returnCodes error -match glob -result {sizer: M1 sizes W * in 1 finger(s) of * um, under the table's least finger width 0.5 um*}
+    set result [::sizer::size M1 [without gmid vgs 0.4 id [expr {0.98 * $edge}]]]
+    list [dict get $result fingers] [dict get $result finger] [expr {abs([dict get $result vgs] - 0.4) < 0.002}]
+} -result {1 0.15 1}
+
+test sizer-4.21 {one finger a third of the least width fails giving the miss at that width} -constraints tables -setup {
+    use_tables
+    set edge [finger_current 150]
+} -body {
+    ::sizer::size M1 [without gmid vgs 0.4 id [expr {$edge / 3.0}]]
+} -returnCodes error -match glob -result {sizer: M1 sizes W 0.05* um in 1 finger(s) of 0.05* um, under the table's least finger width 0.15 um, and at that width gives VGS 0.3* V against the 0.4 V asked, -* mV; *}
 
 test sizer-4.15 {one asked finger 2 % under the widest passes} -constraints tables -setup {
     use_tables
@@ -657,7 +706,7 @@ test sizer-7.14 {a request with a corner of its own fails instead of being moved
     ::sizes::load_design [case design_request_own_corner.tcl]
 } -body {
     ::sizer::resolve
-} -returnCodes error -result {sizer: request M1 sets its own corner, and a design file sizes every request at its corner line}
+} -returnCodes error -match glob -result {*design_request_own_corner.tcl line 8: sizer: request M1 sets its own corner, and a design file sizes every request at its corner line}
 
 test sizer-7.11 {a group in a design file shares one finger width} -constraints tables -setup {
     use_tables

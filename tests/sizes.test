@@ -33,7 +33,7 @@ proc contents {path} {
 }
 
 proc fill_case {template sizes {kit ihp-sg13g2}} {
-    return [::sizes::fill [contents [case $template]] [::sizes::read [case $sizes]] $kit]
+    return [::sizes::fill [contents [case $template]] [::sizes::read [case $sizes]] $kit [case $template]]
 }
 
 proc instance_lines {netlist prefix} {
@@ -147,6 +147,62 @@ test sizes-1.19 {a second cell line fails naming it} -body {
 test sizes-1.20 {a folder in place of a design file fails naming it} -body {
     ::sizes::load_design $cases
 } -returnCodes error -match glob -result {sizes: cannot read design file *cases}
+
+test sizes-1.21 {a request that gives a field twice fails naming the field and its line} -body {
+    ::sizes::load_design [case design_request_field_twice.tcl]
+} -returnCodes error -match glob -result {*design_request_field_twice.tcl line 8: sizes: request M1 gives field l twice}
+
+test sizes-1.22 {a capacitor repeated 100000 times fails} -body {
+    ::sizes::load_design [case design_cap_count_huge.tcl]
+} -returnCodes error -match glob -result {*design_cap_count_huge.tcl line 8: sizes: instance CF has count 100000, more than 1000}
+
+test sizes-1.23 {a capacitor count of 1001 fails} -body {
+    ::sizes::load_design [case design_cap_count_1001.tcl]
+} -returnCodes error -match glob -result {*line 8: sizes: instance CF has count 1001, more than 1000}
+
+test sizes-1.24 {a resistor count of 1001 fails} -body {
+    ::sizes::load_design [case design_res_count_1001.tcl]
+} -returnCodes error -match glob -result {*line 8: sizes: instance RB has count 1001, more than 1000}
+
+test sizes-1.25 {1001 fingers on a mos line fail} -body {
+    ::sizes::load_design [case design_fingers_1001.tcl]
+} -returnCodes error -match glob -result {*line 9: sizes: instance M1 has fingers 1001, more than 1000}
+
+# scan %d would read these as 2^63-1, so each must fail as written.
+test sizes-1.26 {fingers past a 64-bit number fail as written} -body {
+    ::sizes::load_design [case design_fingers_huge.tcl]
+} -returnCodes error -match glob -result {*line 9: sizes: instance M1 has fingers 99999999999999999999, more than 1000}
+
+test sizes-1.27 {a count past a 64-bit number fails as written} -body {
+    ::sizes::load_design [case design_count_huge.tcl]
+} -returnCodes error -match glob -result {*line 9: sizes: instance M1 has count 99999999999999999999, more than 1000}
+
+test sizes-1.28 {fingers and counts of 1000 pass on every fixed line} -body {
+    set table [::sizes::load_design [case design_bounds_1000.tcl]]
+    list [dict get $table M1 fingers] [dict get $table M1 count] [dict get $table CF count] \
+        [dict get $table RB count]
+} -result {1000 1000 1000 1000}
+
+test sizes-1.29 {a design file without a cell line fails} -body {
+    ::sizes::load_design [case design_no_cell.tcl]
+} -returnCodes error -match glob -result {sizes: *design_no_cell.tcl has no cell line}
+
+test sizes-1.30 {the loader keeps the file and the line of each instance and of the corner} -body {
+    ::sizes::load_design [case design_lines.tcl]
+    list [expr {$::sizes::design eq [case design_lines.tcl]}] $::sizes::lines $::sizes::corner_line
+} -result {1 {MS 8 M1 12 MP 13 MA 18 MB 18} 10}
+
+test sizes-1.31 {a second load forgets the lines of the first} -body {
+    ::sizes::load_design [case design_lines.tcl]
+    ::sizes::load_design [case design_sizes.tcl]
+    list [file tail $::sizes::design] [dict keys $::sizes::lines] $::sizes::corner_line
+} -result {design_sizes.tcl {M1 M2 MP CF RB} {}}
+
+test sizes-1.32 {a design file that cannot be read leaves no file behind} -body {
+    ::sizes::load_design [case design_lines.tcl]
+    catch {::sizes::load_design [case design_absent.tcl]}
+    list $::sizes::design $::sizes::lines $::sizes::corner_line
+} -result {{} {} {}}
 
 # ----------------------------------------------------------------------------
 # Size table reader
@@ -286,6 +342,52 @@ test sizes-2.33 {a folder in place of a table fails naming it} -body {
     ::sizes::read $cases
 } -returnCodes error -match glob -result {sizes: cannot read size table *cases}
 
+# Tcl trims Unicode blanks that Python keeps, so a byte outside printable
+# ASCII is refused before any trim, whatever it decodes to.
+test sizes-2.34 {a header after a byte-order mark fails} -body {
+    ::sizes::read [case table_bom_header.csv]
+} -returnCodes error -match glob -result {sizes: *table_bom_header.csv line 1 holds byte 0xEF, which is not printable ASCII}
+
+test sizes-2.35 {a count that ends in a narrow no-break space fails} -body {
+    ::sizes::read [case table_count_nnbsp.csv]
+} -returnCodes error -match glob -result {sizes: *table_count_nnbsp.csv line 3 holds byte 0xE2, which is not printable ASCII}
+
+test sizes-2.36 {an overlong NUL after a count fails} -body {
+    ::sizes::read [case table_count_nul_overlong.csv]
+} -returnCodes error -match glob -result {sizes: *table_count_nul_overlong.csv line 3 holds byte 0xC0, which is not printable ASCII}
+
+test sizes-2.37 {a Latin-1 letter in a model fails} -body {
+    ::sizes::read [case table_model_latin1.csv]
+} -returnCodes error -match glob -result {sizes: *table_model_latin1.csv line 3 holds byte 0xE9, which is not printable ASCII}
+
+test sizes-2.38 {a count of 1000 passes} -body {
+    dict get [::sizes::read [case table_count_1000.csv]] M2 count
+} -result 1000
+
+test sizes-2.39 {a count of 1001 fails} -body {
+    ::sizes::read [case table_count_1001.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has count 1001, more than 1000}
+
+test sizes-2.40 {a count past a 64-bit number fails as written} -body {
+    ::sizes::read [case table_count_huge.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has count 99999999999999999999, more than 1000}
+
+test sizes-2.41 {1000 fingers pass} -body {
+    dict get [::sizes::read [case table_fingers_1000.csv]] M2 fingers
+} -result 1000
+
+test sizes-2.42 {1001 fingers fail} -body {
+    ::sizes::read [case table_fingers_1001.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has fingers 1001, more than 1000}
+
+test sizes-2.43 {fingers past a 64-bit number fail as written} -body {
+    ::sizes::read [case table_fingers_huge.csv]
+} -returnCodes error -match glob -result {*line 3 (M2) has fingers 99999999999999999999, more than 1000}
+
+test sizes-2.44 {a table with CR LF line ends reads as with LF} -body {
+    expr {[::sizes::read [case table_crlf.csv]] eq [::sizes::read [case table_good.csv]]}
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Kit and template
 # ----------------------------------------------------------------------------
@@ -298,11 +400,11 @@ test sizes-3.1 {a sized template takes each kit card} -body {
 
 test sizes-3.2 {a template device with no size fails naming it} -body {
     fill_case template_pair.spice table_m1.csv
-} -returnCodes error -match glob -result {*instance M2 has no size (template line 7)}
+} -returnCodes error -match glob -result {sizes: template *template_pair.spice line 7 places instance M2, which has no size}
 
 test sizes-3.3 {a sized instance missing from the template fails naming it} -body {
     fill_case template_single.spice table_good.csv
-} -returnCodes error -match glob -result {*instance M2 is sized but not in the template}
+} -returnCodes error -match glob -result {sizes: instance M2 is sized but not in template *template_single.spice}
 
 test sizes-3.4 {a template that places every sized instance passes} -body {
     llength [instance_lines [fill_case template_single.spice table_m1.csv] XM]
@@ -310,11 +412,11 @@ test sizes-3.4 {a template that places every sized instance passes} -body {
 
 test sizes-3.5 {an unknown kit fails naming it} -body {
     fill_case template_pair.spice table_good.csv nokit
-} -returnCodes error -match glob -result {*unknown kit nokit*}
+} -returnCodes error -match glob -result {sizes: template *template_pair.spice is filled for unknown kit nokit*}
 
 test sizes-3.6 {a model the kit does not have fails naming it} -body {
     fill_case template_pair.spice table_hv_model.csv
-} -returnCodes error -match glob -result {*instance M2 uses sg13_hv_nmos, which kit ihp-sg13g2 does not have}
+} -returnCodes error -match glob -result {*template_pair.spice line 7 places instance M2 of model sg13_hv_nmos, which kit ihp-sg13g2 does not have}
 
 test sizes-3.7 {count 3 writes three instance lines and no m=} -body {
     set netlist [fill_case template_pair.spice table_count_three.csv]
@@ -333,28 +435,28 @@ test sizes-3.8 {count 1 writes one instance line under its own name} -body {
     set names
 } -result XM1
 
-test sizes-3.12 {a counted device with A@B nets is joined in series from A to B} -body {
+test sizes-3.15 {a counted device with A@B nets is joined in series from A to B} -body {
     instance_lines [fill_case template_chain.spice table_count_three.csv] XM1
 } -result [list \
     "XM1_1   IN  IN   IN_OUT_1 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
     "XM1_2   IN_OUT_1  IN_OUT_1   IN_OUT_2 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
     "XM1_3   IN_OUT_2  IN_OUT_2   OUT VSS    sg13_lv_nmos w=2u l=1u ng=1"]
 
-test sizes-3.13 {a device of count 1 with A@B nets lies between A and B} -body {
+test sizes-3.16 {a device of count 1 with A@B nets lies between A and B} -body {
     instance_lines [fill_case template_chain.spice table_good.csv] XM1
 } -result [list "XM1   IN  IN   OUT VSS    sg13_lv_nmos w=2u l=1u ng=1"]
 
-test sizes-3.14 {a chain net with the same net at both ends fails} -body {
+test sizes-3.17 {a chain net with the same net at both ends fails} -body {
     fill_case template_chain_bad.spice table_count_three.csv
-} -returnCodes error -result {sizes: chain net 'IN@IN' is not of the form A@B with two nets}
+} -returnCodes error -result "sizes: template [case template_chain_bad.spice] line 6 has chain net 'IN@IN', which is not of the form A@B with two nets"
 
 test sizes-3.9 {an instance placed twice in the template fails} -body {
     fill_case template_repeated.spice table_good.csv
-} -returnCodes error -match glob -result {*instance M1 is placed twice in the template (line 8)}
+} -returnCodes error -match glob -result {*template_repeated.spice line 8 places instance M1 again, after line 6}
 
 test sizes-3.10 {two placeholders on one line fail} -body {
     fill_case template_crowded.spice table_good.csv
-} -returnCodes error -match glob -result {*template line 6 holds more than one placeholder*}
+} -returnCodes error -match glob -result {sizes: template *template_crowded.spice line 6 holds more than one placeholder*}
 
 test sizes-3.11 {lines without a placeholder are kept as written} -body {
     set template [split [contents [case template_pair.spice]] \n]
@@ -370,15 +472,56 @@ test sizes-3.11 {lines without a placeholder are kept as written} -body {
 
 test sizes-3.12 {m= after a placeholder fails naming the instance and line} -body {
     fill_case template_multiplier.spice table_good.csv
-} -returnCodes error -match glob -result {*template line 6 gives instance M1 an m= multiplier*}
+} -returnCodes error -match glob -result {sizes: template *template_multiplier.spice line 6 gives instance M1 an m= multiplier*}
 
 test sizes-3.13 {M = with spaces after a placeholder fails too} -body {
     fill_case template_multiplier_spaced.spice table_good.csv
-} -returnCodes error -match glob -result {*template line 7 gives instance M2 an m= multiplier*}
+} -returnCodes error -match glob -result {sizes: template *template_multiplier_spaced.spice line 7 gives instance M2 an m= multiplier*}
 
 test sizes-3.14 {a placeholder with nodes after it fails naming the line} -body {
     fill_case template_inner.spice table_good.csv
-} -returnCodes error -match glob -result {*template line 6 has words after its placeholder*}
+} -returnCodes error -match glob -result {sizes: template *template_inner.spice line 6 has words after its placeholder*}
+
+test sizes-3.18 {a chain written at one end only fails naming the net} -body {
+    fill_case template_chain_one_side.spice table_count_three.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_one_side.spice line 6 has chain net IN@OUT without its other end OUT@IN}
+
+test sizes-3.19 {a chain with a misspelt far end fails naming the net} -body {
+    fill_case template_chain_misspelt.spice table_count_three.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_misspelt.spice line 6 has chain net IN@OUT without its other end OUT@IN}
+
+test sizes-3.20 {an inner net of a chain written on another line fails} -body {
+    fill_case template_chain_merged.spice table_count_three.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_merged.spice line 6 chains instance M1 through net IN_OUT_1, which line 7 also uses}
+
+test sizes-3.21 {an inner net of a chain from its far end written on another line fails} -body {
+    fill_case template_chain_merged_reversed.spice table_count_three.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_merged_reversed.spice line 6 chains instance M1 through net OUT_IN_2, which line 7 also uses}
+
+test sizes-3.22 {a device of count 1 has no inner net to merge} -body {
+    instance_lines [fill_case template_chain_merged.spice table_good.csv] XM
+} -result [list \
+    "XM1   IN  IN   OUT VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM2   OUT     IN       IN_OUT_1 VSS  sg13_lv_nmos w=4u l=0.35u ng=2"]
+
+test sizes-3.23 {two chains between the same nets fail naming the shared net} -body {
+    fill_case template_chain_two_lines.spice table_chain_pair.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_two_lines.spice line 7 chains instance M2 through net IN_OUT_1, which the chain of line 6 also uses}
+
+test sizes-3.24 {a chain net on a line without a placeholder fails} -body {
+    fill_case template_chain_literal.spice table_count_three.csv
+} -returnCodes error -match glob -result {sizes: template *template_chain_literal.spice line 8 has chain net 'A@B' on a line without a placeholder}
+
+test sizes-3.25 {a chain that starts at its far end is joined from that end} -body {
+    instance_lines [fill_case template_chain_reversed.spice table_count_three.csv] XM1
+} -result [list \
+    "XM1_1   OUT  OUT_IN_1   OUT_IN_1 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM1_2   OUT_IN_1  OUT_IN_2   OUT_IN_2 VSS    sg13_lv_nmos w=2u l=1u ng=1" \
+    "XM1_3   OUT_IN_2  IN   IN VSS    sg13_lv_nmos w=2u l=1u ng=1"]
+
+test sizes-3.26 {a fill without the template's name still names the line} -body {
+    ::sizes::fill [contents [case template_pair.spice]] [::sizes::read [case table_m1.csv]] ihp-sg13g2
+} -returnCodes error -result {sizes: template line 7 places instance M2, which has no size}
 
 # ----------------------------------------------------------------------------
 # Round trip
@@ -448,6 +591,20 @@ test sizes-5.4 {fill_netlist.tcl fills a template for kit ihp-sg13g2} -body {
         [case table_good.csv] $output] status message
     list $status $message [llength [instance_lines [contents $output] XM]]
 } -result {0 {} 2}
+
+test sizes-5.9 {fill_netlist.tcl names the template and line of a fault and writes nothing} -body {
+    set output [file join $scratch one_side.spice]
+    set template [case template_chain_one_side.spice]
+    lassign [script fill_netlist.tcl ihp-sg13g2 $template [case table_count_three.csv] $output] status message
+    list $status [lindex [split $message \n] 0] [file exists $output]
+} -result [list 1 "sizes: template [case template_chain_one_side.spice] line 6 has chain net IN@OUT without its other end OUT@IN" 0]
+
+test sizes-5.10 {fill_netlist.tcl fails on a missing template naming it} -body {
+    set output [file join $scratch absent.spice]
+    lassign [script fill_netlist.tcl ihp-sg13g2 [case template_absent.spice] \
+        [case table_good.csv] $output] status message
+    list $status [lindex [split $message \n] 0] [file exists $output]
+} -result [list 1 "sizes: cannot read template [case template_absent.spice]" 0]
 
 test sizes-5.5 {a script called with too few arguments fails} -body {
     lindex [script fill_netlist.tcl ihp-sg13g2] 0

@@ -13,6 +13,13 @@ set runner  [file join $root benches study tot_spread.tcl]
 set splitter [file join $root benches study split.tcl]
 source $runner
 
+# The sample runs share the cores that make was given as JOBS, and four
+# when the file runs alone.
+set jobs 4
+if {[info exists ::env(JOBS)] && $::env(JOBS) ne {}} {
+    set jobs $::env(JOBS)
+}
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -281,7 +288,7 @@ proc operating {path instance} {
 # room for the kit's width and mobility terms, which this leaves out.
 test discharge-against-hand {the discharge part's ToT spread lies within 25 % of the threshold hand value} -body {
     set folder [file join $scratch discharge]
-    exec [info nameofexecutable] $runner $folder 4 discharge
+    exec [info nameofexecutable] $runner $folder $jobs discharge
     set report [contents [file join $folder report.txt]]
     if {![regexp -line {^discharge\s+\S+\s+\S+\s+(\S+)\s+\S+$} $report -> spread]} {
         error "report has no discharge line"

@@ -80,7 +80,8 @@ proc ::alternatives::deck {folder table corner temp} {
     variable kit
     set header [join [spice::header $corner $temp] \n]
     set netlist [file join $folder csa.spice]
-    write $netlist [::sizes::fill [measure::contents [file join $root netlists csa.spice]] $table $kit]
+    set template [file join $root netlists csa.spice]
+    write $netlist [::sizes::fill [measure::contents $template] $table $kit $template]
     set include ".include $netlist"
 
     foreach bwlim {0 1} {

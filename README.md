@@ -24,12 +24,13 @@ The channel holds the blocks below.
 Each cell is built in one direction, from its sizing requests to its sign-off.
 
     sizer/tables.tcl (ngspice, one run a table)  ->  build/tables/MODEL_CORNER_TEMP.db
+    build/tables                                 ->  sizer/lookup.tcl, doc/curves/*.png
     design/CELL.tcl + build/tables               ->  build/sizes/CELL.csv, build/sizes/CELL.op.csv
     netlists/CELL.spice + build/sizes/CELL.csv   ->  build/netlists/CELL.spice
     layout/CELL.py + build/sizes/CELL.csv        ->  build/gds/CELL.gds
     build/netlists + build/gds + benches         ->  signoff run signoff/pixel.toml
 
-A design file holds one request a transistor (device type, L, gm/ID, gm or VGS, drain current, VDS and VSB at the channel's operating point) and fixed lines for switches and capacitors. The sizer answers each request from the gm/ID tables with W, fingers, finger width, VGS, gm, gds, cgg and fT, and doc/sizer.rst describes the tables, the requests and the invariant check. The size table is the one source of device sizes for both the netlist and the layout, so LVS sees no drift between them. Its columns are listed below.
+A design file holds one request a transistor (device type, L, gm/ID, gm or VGS, drain current, VDS and VSB at the channel's operating point) and fixed lines for switches and capacitors. The sizer answers each request from the gm/ID tables with W, fingers, finger width, VGS, gm, gds, cgg and fT, and doc/sizer.rst describes the tables, the requests and the invariant check. A drawn device that misses its request's gm/ID or gm by more than 5 %, or its VGS by more than 10 mV, is refused, and the size run gives every refusal of a design file at once with its file and line. The tables also answer a designer's own lookups, `tclsh sizer/lookup.tcl KIT TABLES FIELD VALUE ...`, and doc/sizer.rst walks a new cell from its design file to its netlist. The size table is the one source of device sizes for both the netlist and the layout, so LVS sees no drift between them. Its columns are listed below.
 
 | Column | Meaning |
 | --- | --- |
@@ -48,7 +49,7 @@ The folders below hold the sources. Every product goes to build/, which is never
 
 | Folder | Contents |
 | --- | --- |
-| sizer/ | Tcl gm/ID table generator, sizer, invariant check, design-file commands, size tables and netlist template filler |
+| sizer/ | Tcl gm/ID table generator, sizer, lookup, curve plotter, invariant check, design-file commands, size tables and netlist template filler |
 | design/ | Sizing requests of each cell as Tcl design files |
 | netlists/ | SPICE templates of each cell |
 | layout/ | KLayout Python scripts, one for each cell, reading the size tables |
@@ -66,13 +67,18 @@ The project needs the tools below on PATH.
 | Tool | Used for |
 | --- | --- |
 | Tcl 8.6 with tcllib | Sizer, tests |
+| gnuplot | `make curves` |
 | ngspice | Benches |
 | KLayout | Layout scripts, DRC |
 | Magic, Netgen | Extraction, LVS |
 | signoff | Sign-off |
 | make, patch, git | Build, sign-off fault patches, CI |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT falls back to /opt/pdk. On Debian, `.ci/run` installs the packages tcl, tcllib, make, patch, rsync, git and libsqlite3-tcl (the SQLite binding that the sizer reads its tables with), and checks that the other tools are on PATH. The tables take about 830 MB under build/tables.
+The Debian packages that the project uses are installed by the line below, which `.ci/run` also runs. libsqlite3-tcl is the SQLite binding that the sizer reads its tables with. ngspice, KLayout, Magic, Netgen and signoff come with the machine, and `.ci/run` checks that they are on PATH.
+
+    apt-get install -y tcl tcllib make patch rsync git libsqlite3-tcl gnuplot-nox
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT falls back to /opt/pdk. The Makefile sets PDK to ihp-sg13g2 itself, whatever the shell holds, and every deck that the project runs gets a .spiceinit of its own with one thread. A deck of a user's own, run outside make, needs PDK=ihp-sg13g2 in its environment and the kit's libs.tech/ngspice/.spiceinit beside it with `set num_threads=1` added, since ngspice otherwise takes every core. The 12 tables take 953 MB under build/tables.
 
 ### 5.2 Commands
 
@@ -83,6 +89,8 @@ Two commands do the whole job on a fresh checkout.
 | `make` | Builds every gm/ID table, size table, netlist and layout into build/, runs `make check-invariant` and `signoff run signoff/pixel.toml`, and fails when either fails |
 | `make test` | Builds the tables and netlists and runs every tcltest file through tests/run.tcl |
 
+Both share the machine's cores through one setting. JOBS, by default the number of cores, sets the tables built at once, the `-j` that make passes to `signoff run`, and the sample runs of tests/spread.test, which make passes on. `make JOBS=2` holds the whole job to two cores. The wall times below are those of WALLTIMES.
+
 The other targets build one stage each.
 
 | Target | Products |
@@ -90,6 +98,7 @@ The other targets build one stage each.
 | `make tables` | The 12 gm/ID tables in build/tables/, one ngspice run a core |
 | `make sizes` | build/sizes/CELL.csv and the operating points in build/sizes/CELL.op.csv |
 | `make check-invariant` | Compares every sized device with a lone-device ngspice point at six corners and temperatures, and rewrites the sizer:invariant rows of signoff/pending |
+| `make curves` | The committed gm/gds, ID/W and fT curves against gm/ID in doc/curves/ |
 | `make netlists` | build/netlists/CELL.spice |
 | `make layouts` | build/gds/CELL.gds |
 | `make signoff` | build/signoff/pixel/ |
@@ -102,14 +111,14 @@ The other targets build one stage each.
 | `make crossings` | Runs the drawn cells' shortest benches at the corner crossings and writes doc/crossings.rst |
 | `make bwlim-step` | Measures the step on the CSA output when BWLIM switches, on the extracted CSA, in build/study/bwlim_step/ |
 | `make views` | Regenerates the committed layout pictures in views/ |
-| `make bench-sizer` | Times the build of every table on two cores and 1000 requests, and writes the figures into doc/sizer.rst |
+| `make bench-sizer` | Times the ngspice runs and the imports of every table on two cores and 1000 requests, and writes the figures into doc/sizer.rst |
 | `make clean` | Removes build/ |
 
 A new cell is added to CELLS in the Makefile, with its design file and netlist template under the same name, and to DRAWN once its layout script exists.
 
 ## 6 Tests
 
-tests/run.tcl runs every tests/*.test file, prints the result of each file and closes with the line `N passed, N failed`. It fails when a test fails, is skipped or a file ends without its summary. A test that is known to fail stays in the suite and is listed in tests/misses with its reason. A listed miss does not fail the run, and a listed miss that passes again must be removed from the list.
+tests/run.tcl runs every tests/*.test file, prints the result of each file and closes with the line `N passed, N failed`. It fails when a test fails, is skipped or a file ends without its summary. A test that is known to fail stays in the suite and is listed in tests/misses with its reason. A listed miss does not fail the run, and a listed miss that passes again must be removed from the list. The failed count of the closing line includes the listed misses, so a run that passes can still close with `N failed`, and the line `listed misses: N` above it says how many of them are listed.
 
 ## 7 Sign-off
 
@@ -129,7 +138,7 @@ The CSA is the only drawn cell. The column bias and the leakage loop are sized b
 | Drawn Cf doubled fault | Survives at all 12 points, 15.68 to 18.06 mV/ke-, listed in signoff/pending |
 | Effective Cf doubled fault | Caught at 12 of 12 points, 12.72 to 14.85 mV/ke- |
 | Sizer reads PMOS tables for NMOS fault | Caught by `make check-invariant` |
-| `make check-invariant`, the devices of csa, column_bias and leakage_loop and 4 trials at 6 corners and temperatures | 216 points, no miss |
+| `make check-invariant`, the devices of csa, column_bias and leakage_loop and 9 trials at 6 corners and temperatures | 246 points, no miss, worst error 8.3 % (gm of trial NARROW_P at ff, -20 C) |
 
 The design aids below give the figures of the issue's targets that signoff does not judge. Each names its datasheet.
 
@@ -145,7 +154,8 @@ Every other row, cell, fault and part stands in signoff/pending with its reason.
 
 | Document | Contents |
 | --- | --- |
-| doc/sizer.rst | gm/ID tables, requests, interpolation, invariant check and benchmark |
+| doc/sizer.rst | gm/ID tables, requests, interpolation, invariant check, benchmark, curves, lookup and a worked new cell |
+| doc/curves/ | gm/ID curves of both devices at tt, 27 C, generated by `make curves` with sizer/curves.tcl |
 | doc/csa.rst | CSA datasheet, headroom, alternatives weighed, BWLIM step, faults, behavioural proof and hand calculation |
 | doc/column_bias.rst | Column bias datasheet, replica and bias voltages at six corners |
 | doc/leakage_loop.rst | Leakage loop datasheet, corner, two-hit and gain-loss runs |
