@@ -98,9 +98,10 @@ The test suite now also runs the loop, column, spread and behavioural
 runners. The time of each test file was not taken, so the share of the
 tests in the whole CI run is not known.
 
-On a 2-core machine the tables take about 6.5 minutes by the benchmark,
-inside the 10 minutes that the plan allows them. The tables are 826 MB
-under build/tables, and signoff copies the build for each fault.
+On 2 cores the tables took 168.3 s in the ``make bench-sizer`` run of
+commit becfbd5 (doc/sizer.rst section 6), inside the 10 minutes that the
+plan allows them. The tables are 953.2 MB under build/tables, and signoff
+copies the build for each fault.
 
 4 Open points
 =============

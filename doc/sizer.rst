@@ -141,9 +141,8 @@ kept. The lengths 0.18, 1.5 and 3 um were therefore dropped, and no
 design file or trial requests them. VGS stays at 20 mV, since a 10 mV grid
 takes a table to 121 VGS values and 1190640 points, and scaled from the
 size below the 12 tables would fill about 1.89 GB. A table is 79.4 MB and
-the 12 tables are 953.2 MB, measured on the tables that ``tclsh
-sizer/make_table.tcl`` built in build/newtables from the uncommitted tree
-of issue 16, 4 at once on an 8-core machine, in 85.5 s.
+the 12 tables are 953.2 MB, measured by the ``make bench-sizer`` run of
+section 6 on commit becfbd5.
 
 Each table is one ngspice run on one thread (``set num_threads=1``), and
 ``make tables`` runs as many at once as the machine has cores. The run
@@ -182,12 +181,13 @@ and of the import apart, as below.
 
     tables: TABLE.db holds 600240 points, ngspice 17.60 s, import 10.79 s
 
-In the build of build/newtables named above, each table took 16.8 to
-19.4 s in ngspice and 9.8 to 11.3 s in the import, and in the run of
-section 6, 2 at once, 16.7 to 22.5 s and 8.9 to 9.8 s. The import of
-commit 4da9c70, which read each line in Tcl, took 53.0 s on the sweep
-files of the NMOS at tt, 27 C of the same grid. The table ``meta`` holds
-the keys below.
+In the ``make bench-sizer`` run of section 6, on commit becfbd5 with 2
+builds at once, each table took 16.7 to 19.9 s in ngspice and 8.9 to
+10.5 s in the import. The import of commit 4da9c70, which read each line
+in Tcl, took 53.0 s on the sweep files of the NMOS at tt, 27 C of the same
+grid.
+
+The table ``meta`` holds the keys below.
 
 ===========  ======================================================
 Key          Value
@@ -308,8 +308,8 @@ VGS        10 mV from the target
 The refusal gives the drawn width and fingers with both figures. A request
 that fixes both its finger width and its fingers is drawn as asked, since
 nothing is left for the sizer to choose, and the size run prints its miss
-beside the device. RL of the leakage loop is such a device, at VGS 44 mV
-against the 0 V asked on the tables of this revision.
+beside the device. RL of the leakage loop is such a device, at VGS
+44.3 mV against the 0 V asked in ``make sizes`` on commit becfbd5.
 
 The sizer refuses a request with one of the errors below. Each names the
 request and, for a table, its path. From a design file each also begins
@@ -445,18 +445,19 @@ LOW_VDS      nmos    0.75    sized     15      0.005    0
 Each trial draws one finger at its target, and NARROW_PAIR, the pair of
 the worked cell of section 9, is drawn at the least width of 0.15 um. The
 csa's own requests cover M1 at its operating VDS of 83 mV and MF at VDS
-0.1 V and VSB 0.38 V. The ``make check-invariant`` run on the tables of
-this revision's grid gave 246 points with no miss. The worst error was
-8.3 %, in the gm of NARROW_P at ff, -20 C, where the finger lies between
-the two narrowest tabulated widths at the shortest length. FINGER_020
+0.1 V and VSB 0.38 V. The ``make check-invariant`` of ``.ci/run`` on a
+clean clone of commit becfbd5 gave 246 points with no miss. The worst
+error was 8.3 %, in the gm of NARROW_P at ff, -20 C, where the finger lies
+between the two narrowest tabulated widths at the shortest length. FINGER_020
 gave up to 5.3 % in gm and LOW_VDS up to 5.7 % in gds.
 
 The fault ``sizer_pmos_tables`` of signoff/pixel.toml patches the sizer so
 that it reads every NMOS request from the PMOS table of the same corner
-and temperature, behind the header check. The check then misses at 145
-device points. M1, M2 and MF of the csa miss at all six points, with
-errors up to 194.7 %. signoff judges the fault caught when the check fails
-and prints the miss of M1 at tt, 27 C.
+and temperature, behind the header check. Applied by hand to a copy of
+commit 559d090, the check then misses at 145 device points. M1, M2 and MF
+of the csa miss at all six points, with errors up to 194.7 %. signoff
+judges the fault caught when the check fails and prints the miss of M1 at
+tt, 27 C, as the faults group of the same ``.ci/run`` did.
 
 6 Benchmark
 ===========
@@ -485,23 +486,23 @@ and every refused request asked for a finger under 0.15 um.
 Figure                           Value                 Budget
 ===============================  ====================  ====================
 Run                              ``make bench-sizer``
-Commit                           uncommitted tree
-Host cores                       8
-Load average at start            0.05
+Commit                           becfbd5
+Host cores                       2
+Load average at start            1.84
 Date                             2026-12-23
 Jobs                             2
-Table build wall time (s)        165.8                 600 or less
-ngspice time, all tables (s)     217.4
-Import time, all tables (s)      111.6                 ngspice time or less
-ngspice time a point (us)        30.19
-Import time a point (us)         15.50
-Largest import/ngspice, a table  0.55                  1 or less
+Table build wall time (s)        168.3                 600 or less
+ngspice time, all tables (s)     218.0
+Import time, all tables (s)      114.8                 ngspice time or less
+ngspice time a point (us)        30.27
+Import time a point (us)         15.94
+Largest import/ngspice, a table  0.57                  1 or less
 Total table size (MB)            953.2                 under 1000
 Tables                           12
 Points a table                   600240
-Time for 1000 requests (s)       39.13
-Time a request (ms)              39.13
-Requests refused                 237 of 1000
+Time for 1000 requests (s)       35.28
+Time a request (ms)              35.28
+Requests refused                 219 of 1000
 ===============================  ====================  ====================
 
 .. bench-sizer figures end
@@ -540,8 +541,9 @@ and runs gnuplot on it, with the pngcairo terminal at 600 by 400 pixels.
 gnuplot comes from Debian's gnuplot-nox, which ``.ci/run`` installs. The
 pictures are generated files, committed with their generator, and each
 names ``make curves`` and sizer/curves.tcl in its lower right corner. The
-pictures now in doc/curves/ were made by ``make curves`` from the tables
-of the grid of section 2, with its ten lengths, and are 39 to 48 kB each.
+pictures now in doc/curves/ are those of ``make curves`` on a clean clone
+of commit becfbd5, from the tables of the grid of section 2 with its ten
+lengths, and are 39 to 48 kB each.
 
 The generator stops with exit 1 and one of the errors below, which name
 the table or the gnuplot script. It writes no picture of a device whose
@@ -620,25 +622,25 @@ The lookup gives the columns below, in this order. The width-bound ones
 are per um of width at the finger width asked, so a device of W um
 carries W times them.
 
-=========  ====================================================  =========
-Column     Meaning                                               Unit
-=========  ====================================================  =========
-vgs        Gate-source voltage                                   V
-vth        Threshold voltage                                     V
-id_w       Current density ID/W                                  A/um
-gmid       gm/ID                                                 1/V
-gm_gds     Intrinsic gain gm/gds                                 none
-ft         Transit frequency gm / (2 pi cgg)                     Hz
-gm_w       gm per um                                             S/um
-gds_w      gds per um                                            S/um
-gmb_w      gmb per um                                            S/um
-cgg_w      Total gate capacitance per um                         F/um
-cgs_w      Gate-source capacitance per um                        F/um
-cgd_w      Gate-drain capacitance per um                         F/um
-cdd_w      Drain capacitance per um                              F/um
-sid_w      White noise current density per um                   A2/Hz/um
-sfl_w      Flicker noise current density at 1 Hz per um          A2/Hz/um
-=========  ====================================================  =========
+=========  ============================================  ===========
+Column     Meaning                                       Unit
+=========  ============================================  ===========
+vgs        Gate-source voltage                           V
+vth        Threshold voltage                             V
+id_w       Current density ID/W                          A/um
+gmid       gm/ID                                         1/V
+gm_gds     Intrinsic gain gm/gds                         none
+ft         Transit frequency gm / (2 pi cgg)             Hz
+gm_w       gm per um                                     S/um
+gds_w      gds per um                                    S/um
+gmb_w      gmb per um                                    S/um
+cgg_w      Total gate capacitance per um                 F/um
+cgs_w      Gate-source capacitance per um                F/um
+cgd_w      Gate-drain capacitance per um                 F/um
+cdd_w      Drain capacitance per um                      F/um
+sid_w      White noise current density per um            A2/Hz/um
+sfl_w      Flicker noise current density at 1 Hz per um  A2/Hz/um
+=========  ============================================  ===========
 
 In Tcl the lookup is ``::sizer::query NAME FIELDS`` after ``source
 sizer/sizer.tcl`` and ``::sizer::setup KIT TABLES``. It returns the
@@ -719,7 +721,7 @@ The two commands below size the cell and fill its template.
 The filler puts the model and its parameters in place of ``{{NAME}}``,
 w and l in um with the unit u and ng the number of fingers. A device with
 a count above one becomes that many lines, NAME_1 to NAME_n. The OTA's
-lines come out as below on the tables of this revision.
+lines come out as below on the tables of commit becfbd5.
 
 .. worked cell netlist begin
 

@@ -23,10 +23,21 @@ namespace eval ::sizer {
 
     # lookup columns, the width-bound ones per um of width
     variable lookup_columns {
-        vgs     V       vth     V       id_w    A/um    gmid    /V
-        gm_gds  none    ft      Hz      gm_w    S/um    gds_w   S/um
-        gmb_w   S/um    cgg_w   F/um    cgs_w   F/um    cgd_w   F/um
-        cdd_w   F/um    sid_w   A2/Hz/um                sfl_w   A2/Hz/um
+        vgs     V
+        vth     V
+        id_w    A/um
+        gmid    /V
+        gm_gds  none
+        ft      Hz
+        gm_w    S/um
+        gds_w   S/um
+        gmb_w   S/um
+        cgg_w   F/um
+        cgs_w   F/um
+        cgd_w   F/um
+        cdd_w   F/um
+        sid_w   A2/Hz/um
+        sfl_w   A2/Hz/um
     }
 
     # finger widths are drawn on this grid

@@ -89,7 +89,7 @@ Two commands do the whole job on a fresh checkout.
 | `make` | Builds every gm/ID table, size table, netlist and layout into build/, runs `make check-invariant` and `signoff run signoff/pixel.toml`, and fails when either fails |
 | `make test` | Builds the tables and netlists and runs every tcltest file through tests/run.tcl |
 
-Both share the machine's cores through one setting. JOBS, by default the number of cores, sets the tables built at once, the `-j` that make passes to `signoff run`, and the sample runs of tests/spread.test, which make passes on. `make JOBS=2` holds the whole job to two cores. The wall times below are those of WALLTIMES.
+Both share the machine's cores through one setting. JOBS, by default the number of cores, sets the tables built at once, the `-j` that make passes to `signoff run`, and the sample runs of tests/spread.test, which make passes on. `make JOBS=2` holds the whole job to two cores. On a clean clone of commit becfbd5, held to two cores with `taskset -c 0,1` and an empty HOME, `.ci/run` took 13 min 2 s. Of that, `make test` took 423 s with the 12 tables, and `make` took 356 s with `make check-invariant` and the whole sign-off.
 
 The other targets build one stage each.
 
@@ -138,7 +138,7 @@ The CSA is the only drawn cell. The column bias and the leakage loop are sized b
 | Drawn Cf doubled fault | Survives at all 12 points, 15.68 to 18.06 mV/ke-, listed in signoff/pending |
 | Effective Cf doubled fault | Caught at 12 of 12 points, 12.72 to 14.85 mV/ke- |
 | Sizer reads PMOS tables for NMOS fault | Caught by `make check-invariant` |
-| `make check-invariant`, the devices of csa, column_bias and leakage_loop and 9 trials at 6 corners and temperatures | 246 points, no miss, worst error 8.3 % (gm of trial NARROW_P at ff, -20 C) |
+| `make check-invariant` in `.ci/run` on commit becfbd5, the devices of csa, column_bias and leakage_loop and 9 trials at 6 corners and temperatures | 246 points, no miss, worst error 8.3 % (gm of trial NARROW_P at ff, -20 C) |
 
 The design aids below give the figures of the issue's targets that signoff does not judge. Each names its datasheet.
 
