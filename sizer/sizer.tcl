@@ -164,21 +164,17 @@ proc ::sizer::table {model corner temp} {
         $handle close
         table_error "sizer: table $path names no device in its meta table"
     }
-    foreach {key want} [list device $model corner $corner temperature $temp] {
-        if {![dict exists $meta $key] || [dict get $meta $key] ne $want} {
-            set have [expr {[dict exists $meta $key] ? [dict get $meta $key] : "nothing"}]
-            $handle close
-            table_error "sizer: table $path holds $key $have, not the $want asked for"
-        }
-    }
-
-    # device type and kit
+    # A type or kit that is not the device's own is a garbled table, where
+    # another device, corner or temperature is a table under the wrong name.
     set type [dict get [::tables::device $kit $model] type]
-    foreach {key want} [list type $type kit $kit] {
+    foreach {key want} [list device $model corner $corner temperature $temp type $type kit $kit] {
         if {![dict exists $meta $key] || [dict get $meta $key] ne $want} {
             set have [expr {[dict exists $meta $key] ? [dict get $meta $key] : "nothing"}]
             $handle close
-            table_error "sizer: table $path is garbled: its meta gives $key $have where $model needs $want"
+            if {$key in {type kit}} {
+                table_error "sizer: table $path is garbled: its meta gives $key $have where $model needs $want"
+            }
+            table_error "sizer: table $path holds $key $have, not the $want asked for"
         }
     }
     set grid {}
@@ -414,7 +410,6 @@ proc ::sizer::weights {grid value scale what unit name path} {
 # so no target can be found on it. There the two curves are blended row by
 # row first, which scales ID and gm with VDS and keeps gm/ID.
 proc ::sizer::curves {entry finger length bulk drains} {
-    variable columns
     if {[llength $drains] != 4 || [lindex $drains 0] != 0} {
         set found {}
         foreach {drain weight} $drains {
@@ -705,11 +700,18 @@ proc ::sizer::miss {request result} {
 
 # A drawn device that misses its target is refused, except where the
 # request fixes both its finger width and its fingers. Such a device is
-# drawn as asked and carries the miss in its result.
-proc ::sizer::judge {name request result} {
+# drawn as asked and carries the miss in its result. A device drawn at the
+# least finger width, under the width it wanted, is refused with that
+# width.
+proc ::sizer::judge {name request result {under {}}} {
     set miss [miss $request $result]
     if {$miss eq {}} {
         return $result
+    }
+    if {$under ne {}} {
+        set fingers [dict get $result fingers]
+        refuse [format "sizer: %s sizes W %.4g um in %d finger(s) of %.4g um, under the table's least finger width %g um, and at that width gives %s; fewer fingers, a longer L or a higher gm/ID widen it" \
+            $name [expr {$under * $fingers}] $fingers $under [dict get $result finger] $miss]
     }
     if {[dict exists $request finger] && [dict exists $request fingers]} {
         dict set result miss $miss
@@ -736,15 +738,7 @@ proc ::sizer::size {name request} {
     if {![dict exists $request finger]} {
         set finger [snap $finger]
     }
-    set result [result $name $request $entry $fingers $finger]
-    if {$under ne {}} {
-        set miss [miss $request $result]
-        if {$miss ne {}} {
-            refuse [format "sizer: %s sizes W %.4g um in %d finger(s) of %.4g um, under the table's least finger width %g um, and at that width gives %s; fewer fingers, a longer L or a higher gm/ID widen it" \
-                $name [expr {$under * $fingers}] $fingers $under $finger $miss]
-        }
-    }
-    return [judge $name $request $result]
+    return [judge $name $request [result $name $request $entry $fingers $finger] $under]
 }
 
 # Devices of one mirror share the narrowest finger width that any of them
