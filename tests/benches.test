@@ -11,33 +11,36 @@ set cases [file join $root tests cases]
 source [file join $root sizer sizes.tcl]
 
 # Each device of the column bias that copies a device of a pixel cell, and
-# the mirror output that copies its own reference. A copy that drifts from
-# its partner moves REP, VF or a loop gate away from what the pixel needs.
-#                copy  cell          partner
-set csa_copies  {MPB   csa           MP
-                 MPR   csa           MP
-                 M1R   csa           M1
-                 M2R   csa           M2
-                 MFP   csa           MF
-                 MFM   column_bias   MFR}
-set loop_copies {MTB   leakage_loop  MT
-                 MRD   leakage_loop  MR}
+# the mirror output that copies its own reference, with the number of
+# copies that stand for one partner. A copy that drifts from its partner
+# moves REP, VF or a loop gate away from what the pixel needs.
+#                copy  cell          partner  copies
+set csa_copies  {MPB   csa           MP       16
+                 MPR   csa           MP       16
+                 M1R   csa           M1       16
+                 M2R   csa           M2       16
+                 MFP   csa           MF       16
+                 MFM   column_bias   MFR      1}
+set loop_copies {MTB   leakage_loop  MT       1
+                 MRD   leakage_loop  MR       1}
 
 # ----------------------------------------------------------------------------
 # Copy check
 # ----------------------------------------------------------------------------
 
-proc drawn {row} {
+proc drawn {row {copies 1}} {
     list [dict get $row model] [::sizes::format_number [dict get $row w_um]] \
-        [::sizes::format_number [dict get $row l_um]] [dict get $row fingers] [dict get $row count]
+        [::sizes::format_number [dict get $row l_um]] [dict get $row fingers] \
+        [expr {$copies * [dict get $row count]}]
 }
 
 # Returns one line for each copy that is missing, whose partner is missing,
-# or that differs from its partner in model, W, L, fingers or count. The
-# tables are dicts of cell name and size table, column_bias among them.
+# or that differs from its partner in model, W, L, fingers or count times
+# its copies. The tables are dicts of cell name and size table, column_bias
+# among them.
 proc copy_faults {copies tables} {
     set faults {}
-    foreach {copy cell partner} $copies {
+    foreach {copy cell partner number} $copies {
         set column [dict get $tables column_bias]
         if {![dict exists $tables $cell]} {
             lappend faults "no size table of $cell for $copy"
@@ -53,10 +56,15 @@ proc copy_faults {copies tables} {
             continue
         }
         set have [drawn [dict get $column $copy]]
-        set want [drawn [dict get $sizes $partner]]
-        if {$have ne $want} {
-            lappend faults "$copy is $have, not $cell $partner's $want"
+        set want [drawn [dict get $sizes $partner] $number]
+        if {$have eq $want} {
+            continue
         }
+        set fault "$copy is $have, not $cell $partner's [drawn [dict get $sizes $partner]]"
+        if {$number > 1} {
+            append fault " repeated $number times"
+        }
+        lappend faults $fault
     }
     return $faults
 }
@@ -83,27 +91,27 @@ test benches-1.1 {copies drawn as their partners pass} -body {
 
 test benches-1.2 {a copy 10 nm wider than its partner fails} -body {
     case_faults column_copy_wide.csv column_csa.csv
-} -result {{MFP is sg13_lv_nmos 0.59 8 1 1, not csa MF's sg13_lv_nmos 0.58 8 1 1}}
+} -result {{MFP is sg13_lv_nmos 0.59 8 1 16, not csa MF's sg13_lv_nmos 0.58 8 1 1 repeated 16 times}}
 
 test benches-1.3 {a partner 10 nm wider than its copy fails} -body {
     case_faults column_sizes.csv column_csa_wide.csv
-} -result {{MFP is sg13_lv_nmos 0.58 8 1 1, not csa MF's sg13_lv_nmos 0.59 8 1 1}}
+} -result {{MFP is sg13_lv_nmos 0.58 8 1 16, not csa MF's sg13_lv_nmos 0.59 8 1 1 repeated 16 times}}
 
 test benches-1.4 {a copy in one finger where its partner has two fails} -body {
     case_faults column_copy_fingers.csv column_csa.csv
-} -result {{M2R is sg13_lv_nmos 4.08 1 1 1, not csa M2's sg13_lv_nmos 4.08 1 2 1}}
+} -result {{M2R is sg13_lv_nmos 4.08 1 1 16, not csa M2's sg13_lv_nmos 4.08 1 2 1 repeated 16 times}}
 
 test benches-1.5 {a longer copy fails} -body {
     case_faults column_copy_length.csv column_csa.csv
-} -result {{MPB is sg13_lv_pmos 4.06 10 2 1, not csa MP's sg13_lv_pmos 4.06 8 2 1}}
+} -result {{MPB is sg13_lv_pmos 4.06 10 2 16, not csa MP's sg13_lv_pmos 4.06 8 2 1 repeated 16 times}}
 
-test benches-1.6 {a copy repeated twice fails} -body {
+test benches-1.6 {a copy repeated twice and not 16 times fails} -body {
     case_faults column_copy_count.csv column_csa.csv
-} -result {{M1R is sg13_lv_nmos 0.69 0.5 1 2, not csa M1's sg13_lv_nmos 0.69 0.5 1 1}}
+} -result {{M1R is sg13_lv_nmos 0.69 0.5 1 2, not csa M1's sg13_lv_nmos 0.69 0.5 1 1 repeated 16 times}}
 
 test benches-1.7 {a mirror output of the other device type fails} -body {
     case_faults column_copy_model.csv column_csa.csv
-} -result {{MFM is sg13_lv_nmos 1.51 10 1 1, not column_bias MFR's sg13_lv_pmos 1.51 10 1 1}}
+} -result {{MFM is sg13_lv_nmos 1.51 10 1 16, not column_bias MFR's sg13_lv_pmos 1.51 10 1 16}}
 
 test benches-1.8 {a loop partner 10 nm narrower than its copy fails} -body {
     case_faults column_sizes.csv column_csa.csv column_loop_narrow.csv
@@ -125,6 +133,14 @@ test benches-1.11 {a missing size table of a copied cell fails} -body {
 test benches-1.12 {a garbled column bias table fails} -body {
     case_faults column_garbled.csv column_csa.csv
 } -returnCodes error -match glob -result {sizes: *column_garbled.csv line 5 has 1 fields, not 7}
+
+test benches-1.13 {a copy repeated 15 times fails} -body {
+    case_faults column_copy_fifteen.csv column_csa.csv
+} -result {{MFP is sg13_lv_nmos 0.58 8 1 15, not csa MF's sg13_lv_nmos 0.58 8 1 1 repeated 16 times}}
+
+test benches-1.14 {a copy repeated 17 times fails} -body {
+    case_faults column_copy_seventeen.csv column_csa.csv
+} -result {{MPR is sg13_lv_pmos 4.06 8 2 17, not csa MP's sg13_lv_pmos 4.06 8 2 1 repeated 16 times}}
 
 # ----------------------------------------------------------------------------
 # Built column bias
@@ -149,67 +165,100 @@ test benches-2.2 {the column bias copies are drawn as the leakage loop's devices
 } -result {}
 
 # ----------------------------------------------------------------------------
-# Bench mirrors
+# Inline column bias
 # ----------------------------------------------------------------------------
 
-# While the column bias is undrawn, the sign-off benches copy the load and
-# discharge currents through mirror devices of their own, so each must be
-# drawn as its partner in the csa.
-set partners {xmpb MP xmfp MF}
+# While the column bias is undrawn, the sign-off benches hold its devices
+# inline, each as many times as its size table repeats it.
+set inline_devices {MPB RBP CBP M1R M2R MPR MFP CVF}
 
-# Returns one line for each bench mirror device that is missing or that
-# differs from its partner in model, W, L or fingers.
-proc mirror_faults {bench sizes} {
+# Returns one line for each inline device whose lines in the bench number
+# other than its count, or one of whose lines differs from the column
+# bias's size table in model, W, L or fingers or cannot be read.
+proc inline_faults {bench sizes} {
     set channel [open $bench r]
     set text [read $channel]
     close $channel
     set faults {}
-    foreach {device partner} $::partners {
-        set row [dict get $sizes $partner]
-        set pattern "^$device\\s+(?:\\S+\\s+){4}(\\S+)\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\S+)\\s*$"
-        set found [regexp -all -inline -line -nocase $pattern $text]
-        if {[llength $found] != 5} {
-            lappend faults "[file tail $bench]: $device appears [expr {[llength $found] / 5}] times, not once"
+    foreach device $::inline_devices {
+        if {![dict exists $sizes $device]} {
+            lappend faults "the column bias has no $device"
             continue
         }
-        lassign $found -> model w l fingers
+        set row [dict get $sizes $device]
+        set name x[string tolower $device]
+        set lines [regexp -all -inline -line -nocase "^${name}(?:_\\d+)?\\s.*$" $text]
+        set count [dict get $row count]
+        if {[llength $lines] != $count} {
+            lappend faults "[file tail $bench]: $name appears [llength $lines] times, not $count"
+            continue
+        }
         set want [list [dict get $row model] [::sizes::format_number [dict get $row w_um]] \
             [::sizes::format_number [dict get $row l_um]] [dict get $row fingers]]
-        set have [list $model $w $l $fingers]
-        if {$have ne $want} {
-            lappend faults "[file tail $bench]: $device is $have, not $partner's $want"
+        foreach line $lines {
+            if {![regexp -nocase {\s(\S+)\s+w=(\S+)u\s+l=(\S+)u(?:\s+ng=(\S+))?\s*$} $line -> model w l fingers]} {
+                lappend faults "[file tail $bench]: cannot read the size of: $line"
+                continue
+            }
+            if {$fingers eq {}} {
+                set fingers 1
+            }
+            set have [list $model $w $l $fingers]
+            if {$have ne $want} {
+                lappend faults "[file tail $bench]: [lindex $line 0] is $have, not $device's $want"
+            }
         }
     }
     return $faults
 }
 
 # ----------------------------------------------------------------------------
-# Bench mirror cases
+# Inline cases
 # ----------------------------------------------------------------------------
 
-test benches-3.1 {a bench whose mirrors match passes} -body {
-    mirror_faults [file join $cases bench_mirrors.sp] [::sizes::read [file join $cases bench_mirrors.csv]]
+proc case_inline {bench {sizes bench_inline.csv}} {
+    inline_faults [file join $::cases $bench] [::sizes::read [file join $::cases $sizes]]
+}
+
+test benches-3.1 {a bench that holds every device as often as its count passes} -body {
+    case_inline bench_inline.sp
 } -result {}
 
-test benches-3.2 {a mirror 10 nm wider than its partner fails} -body {
-    mirror_faults [file join $cases bench_mirror_wide.sp] [::sizes::read [file join $cases bench_mirrors.csv]]
-} -result {{bench_mirror_wide.sp: xmfp is sg13_lv_nmos 0.59 8 1, not MF's sg13_lv_nmos 0.58 8 1}}
+test benches-3.2 {one copy 10 nm wider than the size table fails} -body {
+    case_inline bench_inline_wide.sp
+} -result {{bench_inline_wide.sp: xmfp_2 is sg13_lv_nmos 1.2 8 1, not MFP's sg13_lv_nmos 1.19 8 1}}
 
-test benches-3.3 {a bench without one of the mirrors fails} -body {
-    mirror_faults [file join $cases bench_mirror_missing.sp] [::sizes::read [file join $cases bench_mirrors.csv]]
-} -result {{bench_mirror_missing.sp: xmpb appears 0 times, not once}}
+test benches-3.3 {one copy short fails} -body {
+    case_inline bench_inline_short.sp
+} -result {{bench_inline_short.sp: xm1r appears 1 times, not 2}}
+
+test benches-3.4 {one copy over fails} -body {
+    case_inline bench_inline_extra.sp
+} -result {{bench_inline_extra.sp: xmpr appears 3 times, not 2}}
+
+test benches-3.5 {a bench without the VF decoupling fails} -body {
+    case_inline bench_inline_missing.sp
+} -result {{bench_inline_missing.sp: xcvf appears 0 times, not 2}}
+
+test benches-3.6 {a size without its unit fails} -body {
+    case_inline bench_inline_garbled.sp
+} -result {{bench_inline_garbled.sp: cannot read the size of: xm2r_1  rep     rep     mid     vss     sg13_lv_nmos w=3.04 l=1u ng=1}}
+
+test benches-3.7 {a size table without one inline device fails} -body {
+    case_inline bench_inline.sp bench_inline_no_rbp.csv
+} -result {{the column bias has no RBP}}
 
 # ----------------------------------------------------------------------------
-# Committed bench mirrors
+# Committed benches
 # ----------------------------------------------------------------------------
 
-set sizes [file join $root build sizes csa.csv]
+set sizes [file join $root build sizes column_bias.csv]
 testConstraint sized [file exists $sizes]
 set number 0
 
 foreach bench {charge.sp headroom.sp study/bwlim_step.sp} {
-    test benches-4.[incr number] "$bench mirrors match the sized csa" -constraints sized -body {
-        mirror_faults [file join $root benches $bench] [::sizes::read $sizes]
+    test benches-4.[incr number] "$bench holds the built column bias inline" -constraints sized -body {
+        inline_faults [file join $root benches $bench] [::sizes::read $sizes]
     } -result {}
 }
 

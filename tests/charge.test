@@ -38,14 +38,16 @@ proc run_charge {corner temp bwlim {ifeed 4n}} {
 
 # A lower IF leaves the charge gain to the feedback capacitance and the
 # loop factor, so the bench's IF source is set anew and the window that
-# finds the peak is stretched to 400 ns.
+# finds the peak is stretched to 400 ns. The bench's MFP is 16 copies, so
+# its source carries 16 times the pixel's IF.
 proc bench_if {body ifeed} {
     set count 0
-    incr count [regsub -line {^(iif\s+vdda\s+vf\s+)4n\s*$} $body "\\1$ifeed" body]
+    set source [format %gn [expr {16 * [string trimright $ifeed n]}]]
+    incr count [regsub -line {^(iif\s+vdda\s+vf\s+)64n\s*$} $body "\\1$source" body]
     incr count [regsub -line {^\.tran 0\.1n 200n\s*$} $body {.tran 0.1n 400n} body]
     incr count [regsub -line {to=200n} $body {to=400n} body]
     if {$count != 3} {
-        error "charge.sp has no 4 nA IF source, 200 ns run and peak window to change"
+        error "charge.sp has no 64 nA IF source, 200 ns run and peak window to change"
     }
     return $body
 }
@@ -71,7 +73,7 @@ test gain-small-if-against-hand {at 0.4 nA of IF the bench gain lies within 10 %
 
 test bench-if-garbled {a charge bench without its IF source fails the change of IF} -body {
     bench_if "iif vdda vf 8n\n.tran 0.1n 200n\nmeas to=200n" 0.4n
-} -returnCodes error -result {charge.sp has no 4 nA IF source, 200 ns run and peak window to change}
+} -returnCodes error -result {charge.sp has no 64 nA IF source, 200 ns run and peak window to change}
 
 test gain-against-hand {bench gain lies within 25 % of the hand value} -body {
     set values [run_charge tt 27 0]
@@ -97,7 +99,7 @@ proc bench_device {name {bench charge.sp}} {
     set channel [open [file join $root benches $bench] r]
     set text [read $channel]
     close $channel
-    if {![regexp -line -nocase "^$name\\s.*\\sw=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\d+)" $text -> w l fingers]} {
+    if {![regexp -line -nocase "^$name\(?:_\\d+\)?\\s.*\\sw=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\d+)" $text -> w l fingers]} {
         error "$bench has no sized device $name"
     }
     return [list [expr {$w / $fingers}] $l]

@@ -10,6 +10,7 @@ set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
 set runner [file join $root benches column run.tcl]
 source [file join $root benches measure.tcl]
+source [file join $root sizer sizes.tcl]
 
 # ----------------------------------------------------------------------------
 # Operating points
@@ -128,6 +129,37 @@ test column-vb-against-mtb {VB_LEAK lies within 10 mV of VDDA less the sizer's V
     set vgs [operating column_bias MTB vgs_v]
     set gate [figure vb_leak_v]
     list [near $gate [expr {1.2 - $vgs}] 0.010] [format %.1f [expr {1000 * (1.2 - $vgs - $gate)}]]
+} -match glob -result {1 *}
+
+# Each line's pole is its low-frequency impedance against its own
+# capacitors at the kit's 1.5 fF/um2 and the gates on it, taken from the
+# sizer's cgg. VBP_CSA carries the 16 MPR and the pixel's MP, VF the 16
+# MFP and the pixel's MF.
+proc own_capacitance {device} {
+    set row [dict get [::sizes::read [file join $::root build sizes column_bias.csv]] $device]
+    expr {1.5e-15 * [dict get $row w_um] * [dict get $row l_um] * [dict get $row count]}
+}
+
+proc hand_pole {mohm capacitance} {
+    expr {1.0 / (2 * acos(-1) * $mohm * 1e6 * $capacitance)}
+}
+
+test column-vf-against-mfp {VF's impedance lies within 10 % of one over 16 MFP's gm} -body {
+    set gm [expr {16 * [operating csa MF gm_s]}]
+    set mohm [figure vf_mohm]
+    list [near_ratio $mohm [expr {1e-6 / $gm}] 0.10] [format %.3f $mohm]
+} -match glob -result {1 *}
+
+test column-vbp-pole-against-hand {VBP_CSA's pole lies within 10 % of its RC} -body {
+    set capacitance [expr {[own_capacitance CBP] + 17 * [operating csa MP cgg_f]}]
+    set hand [hand_pole [figure vbp_mohm] $capacitance]
+    list [near_ratio [figure vbp_pole_hz] $hand 0.10] [format %.0f $hand]
+} -match glob -result {1 *}
+
+test column-vf-pole-against-hand {VF's pole lies within 10 % of its RC} -body {
+    set capacitance [expr {[own_capacitance CVF] + 17 * [operating csa MF cgg_f]}]
+    set hand [hand_pole [figure vf_mohm] $capacitance]
+    list [near_ratio [figure vf_pole_hz] $hand 0.10] [format %.0f $hand]
 } -match glob -result {1 *}
 
 test column-rep-offset-sense {the offset is REP less the baseline, not the reverse} -body {

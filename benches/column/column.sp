@@ -13,13 +13,13 @@ vss    vss    0      0
 * ----------------------------------------------------------------------------
 
 * reference currents
-ibp    vbp      vss      2.5u
-iif    iref_f   vss      4n
+ibp    iref_p   vss      40u
+iif    iref_f   vss      64n
 itail  vb_leak  vss      50n
 ir     vdda     vr_leak  0.26n
 
 * column bias
-xbias  vf       vbp      vb_leak  vr_leak  iref_f   avdd_f   vdda     vss      column_bias
+xbias  vf       vbp      vb_leak  vr_leak  iref_p   iref_f   avdd_f   vdda     vss      column_bias
 
 * ----------------------------------------------------------------------------
 * Pixel at rest
@@ -39,6 +39,15 @@ vprobe  in_copy   hold_in   0
 eout    out_copy  vss       in        vss     1
 vtop    hold_out  out_copy  0.2
 xhold   hold_in   hold_out  vf        vbp     vss     vdda    vss     csa
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+
+* Each AC run drives one bias line with a unit current and reads its
+* impedance, whose -3 dB point is the pole that filters the line's noise.
+iacp    0         vbp       dc 0    ac 1
+iacf    0         vf        dc 0    ac 0
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -62,6 +71,21 @@ echo "vbp_v         = $&vbp_v"
 echo "mf_na         = $&mf_na"
 echo "vr_leak_v     = $&vr_leak_v"
 echo "vb_leak_v     = $&vb_leak_v"
+
+ac dec 40 10 100meg
+let z = mag(v(vbp))
+let z0 = z[0]
+meas ac vbp_pole_hz when z=z0/sqrt(2) fall=1
+let vbp_mohm = z0 / 1e6
+echo "vbp_mohm      = $&vbp_mohm"
+alter @iacp[acmag] = 0
+alter @iacf[acmag] = 1
+ac dec 40 10 100meg
+let z = mag(v(vf))
+let z0 = z[0]
+meas ac vf_pole_hz when z=z0/sqrt(2) fall=1
+let vf_mohm = z0 / 1e6
+echo "vf_mohm       = $&vf_mohm"
 .endc
 
 .end

@@ -12,7 +12,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure.tcl]
 source [file join $here .. spice.tcl]
 
-set figures {rep_v baseline_v rep_offset_mv vf_v vbp_v mf_na vr_leak_v vb_leak_v}
+set figures {rep_v baseline_v rep_offset_mv vf_v vbp_v mf_na vr_leak_v vb_leak_v
+             vbp_mohm vbp_pole_hz vf_mohm vf_pole_hz}
 
 # ----------------------------------------------------------------------------
 # Run
@@ -50,5 +51,6 @@ close $channel
 foreach name $figures value $values {
     set figure($name) $value
 }
-puts [format "%-3s %4s  REP %.3f V  baseline %.3f V  VF %.3f V  VBP_CSA %.3f V  MF %.2f nA  VR_LEAK %.3f V" \
-    $corner $temp $figure(rep_v) $figure(baseline_v) $figure(vf_v) $figure(vbp_v) $figure(mf_na) $figure(vr_leak_v)]
+puts [format "%-3s %4s  REP %.3f V  baseline %.3f V  VF %.3f V  VBP_CSA %.3f V  MF %.2f nA  VR_LEAK %.3f V  poles %.1f and %.1f kHz" \
+    $corner $temp $figure(rep_v) $figure(baseline_v) $figure(vf_v) $figure(vbp_v) $figure(mf_na) $figure(vr_leak_v) \
+    [expr {$figure(vbp_pole_hz) / 1e3}] [expr {$figure(vf_pole_hz) / 1e3}]]

@@ -14,13 +14,13 @@ vbw    bwlim  vss    0
 * ----------------------------------------------------------------------------
 
 * reference currents
-ibp    vbp      vss      2.5u
-iif    iref_f   vss      4n
+ibp    iref_p   vss      40u
+iif    iref_f   vss      64n
 itail  vb_leak  vss      50n
 ir     vdda     vr_leak  0.26n
 
 * column bias
-xbias  vf       vbp      vb_leak  vr_leak  iref_f   avdd_f   vdda     vss      column_bias
+xbias  vf       vbp      vb_leak  vr_leak  iref_p   iref_f   avdd_f   vdda     vss      column_bias
 
 * ----------------------------------------------------------------------------
 * Channel under test
