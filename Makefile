@@ -27,7 +27,7 @@ LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SIZER    := sizer/sizes.tcl sizer/sizer.tcl sizer/tables.tcl
 TABLES_BUILT := build/tables/complete
 
-.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread loop budget crossings bwlim-step views curves clean
+.PHONY: all tables sizes netlists layouts signoff test check-invariant bench-sizer behavioural behavioural-loop alternatives tot-spread loop budget crossings bwlim-step noise views curves clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -115,6 +115,12 @@ crossings: $(NETLISTS) $(LAYOUTS)
 bwlim-step: $(NETLISTS) $(LAYOUTS)
 	signoff extract signoff/pixel.toml csa --out build/signoff/extract
 	tclsh benches/study/bwlim_step.tcl build/extracted/csa.spice tt 27 build/study/bwlim_step
+
+# The extracted csa with the column bias at transistor level. The column's
+# supplies and reference currents are read from its own deck.
+noise: $(NETLISTS) $(LAYOUTS)
+	signoff extract signoff/pixel.toml csa --out build/signoff/extract
+	tclsh benches/noise/run.tcl build/extracted/csa.spice build/netlists benches/column/column.sp build/noise/run
 
 # A benchmark and no test: it builds every table again in build/bench with
 # two runs at once and writes its figures into doc/sizer.rst.

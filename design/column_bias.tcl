@@ -16,15 +16,15 @@ request MPB {device pmos  l 5.0   gmid 9     id 2.5e-6   vds 0.82  vsb 0    fing
 
 # load gate filter
 # MPB's diode is near 3 kOhm, so VBP_CSA is decoupled behind a long PMOS
-# with its gate at VSS, in triode near 0.5 MOhm. It carries the gate leakage
-# of every load on the line, about 70 pA a load at tt, 27 C, so a larger
-# resistor would move VBP_CSA by millivolts.
+# with its gate at VSS, in triode near 0.6 MOhm. It carries the gate
+# leakage of every load on the line, about 50 pA a load at tt, 27 C, so a
+# larger resistor would move VBP_CSA by millivolts.
 mos     RBP       sg13_lv_pmos   0.3    5      1
 cap     CBP       cap_cmim       37.0   37.0   2
 
 # replica of the csa core
-request M2R {device nmos  l 1.0   gmid 19    id 2.5e-6   vds 0.300 vsb 0.083  count 16}
-request M1R {device nmos  l 0.75  vgs  0.383 id 2.5e-6   vds 0.083 vsb 0      count 16}
+request M2R {device nmos  l 1.0   gmid 20.7  id 2.5e-6   vds 0.287 vsb 0.132  count 16}
+request M1R {device nmos  l 2.0   vgs  0.419 id 2.5e-6   vds 0.132 vsb 0      count 16}
 request MPR {device pmos  l 5.0   gmid 9     id 2.5e-6   vds 0.82  vsb 0      fingers 2  count 16}
 
 # discharge gate
@@ -35,7 +35,7 @@ request MPR {device pmos  l 5.0   gmid 9     id 2.5e-6   vds 0.82  vsb 0      fi
 request MFR {device pmos  l 10    gmid 29    id 4e-9     vds 0.30  vsb 0     count 16}
 request MFM {device pmos  l 10    gmid 29    id 4e-9     vds 0.30  vsb 0     count 16}
 group   MFR MFM
-request MFP {device nmos  l 8.0   gmid 31.5  id 4e-9     vds 0.10  vsb 0.38  count 16}
+request MFP {device nmos  l 8.0   vgs  0.145 id 4e-9     vds 0.10  vsb 0.42  count 16}
 
 # discharge gate decoupling
 cap     CVF       cap_cmim       44.0   44.0   2

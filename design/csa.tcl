@@ -7,11 +7,12 @@ corner tt 27
 
 # self-cascode gain stage
 # M1 is the self-cascode's lower device, in triode, and its gate is the
-# input at the baseline, so it is requested by VGS and ID. Its 0.75 um2
-# halves the baseline spread of the first 0.35 um2 device, and a larger one
-# costs more charge gain through its gate than the matching returns.
-request M2  {device nmos  l 1.0   gmid 19    id 2.5e-6  vds 0.300  vsb 0.083}
-request M1  {device nmos  l 0.75  vgs  0.383 id 2.5e-6  vds 0.083  vsb 0}
+# input at the baseline, so it is requested by VGS and ID. Its 2 um2 sets
+# the input's share of the ToT spread, since IN is MF's source. It is long
+# and narrow, because a low W/L lets a narrower M2 hold A0 at 100 at ss,
+# -20 C, and M2's overlap lies directly from IN to OUT.
+request M2  {device nmos  l 1.0   gmid 20.7  id 2.5e-6  vds 0.287  vsb 0.132}
+request M1  {device nmos  l 2.0   vgs  0.419 id 2.5e-6  vds 0.132  vsb 0}
 
 # current-source load
 # gm/ID 9, against the first load's 5.7, lowers its saturation voltage
@@ -19,13 +20,13 @@ request M1  {device nmos  l 0.75  vgs  0.383 id 2.5e-6  vds 0.083  vsb 0}
 request MP  {device pmos  l 5.0   gmid 9     id 2.5e-6  vds 0.82   vsb 0      fingers 2}
 
 # feedback and discharge
-# MF carries IF = 4 nA from the CSA output into IN during the discharge,
-# at the top of its gm/ID curve. The request sits just under the peak so
-# that the device is wide, because IF follows MF's threshold. Its VDS is
-# the output 100 mV above the baseline near the end of the time over
-# threshold.
+# MF carries IF = 4 nA from the CSA output into IN during the discharge.
+# It sits on the flat top of its gm/ID curve, where a gm/ID target hardly
+# sets the width, so it is requested by VGS at twice the area of the last
+# cell, for half the variance of its threshold. Its VDS is the output
+# 100 mV above the baseline near the end of the time over threshold.
 cap     CF        cap_cmim       1.15   1.15
-request MF  {device nmos  l 8.0   gmid 31.5  id 4e-9    vds 0.10   vsb 0.38}
+request MF  {device nmos  l 8.0   vgs  0.145 id 4e-9    vds 0.10   vsb 0.42}
 
 # bandwidth limit
 # The switches are requested by their on-resistance, ID over a small VDS.

@@ -416,3 +416,73 @@ below.
      - Accept the loop by a two-hit transient, second ToT within 2 %.
      - The two-hit transient of ``make loop`` at ff, 27 C and 10 nA, second
        ToT 0.08 % under the first (S2).
+
+6 Findings on the built CSA, column bias and loop
+=================================================
+
+A review of the built CSA, column bias and leakage loop ran their schematic
+netlists at the corners and the extracted csa through .noise, and gave R14
+to R18. Their covering runs are below. The figures are from the runs that
+each datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - high
+     - MB's gate on IN couples the noise of TAIL into IN, 147 e- with the
+       loop against 124 e- without it at tt, 27 C, and the loop costs 7 %
+       of the charge gain.
+     - MB's gate on INF, fed from IN through MRI, a copy of MR on VR_LEAK.
+     - ``make loop``, its noise run with and without the loop at tt and ff,
+       27 C, both BWLIM settings (leakage loop datasheet). The loop's share
+       of the ENC is at most 1.33 % against 5 %, and the gain it costs
+       about 2 %. Open: the noise bench on the pixel.
+   * - R15
+     - high
+     - The noise bench to 1 GHz on one pixel counts the long devices'
+       induced gate noise and the column bias's undecoupled lines, about
+       30 e- of a 150 e- row, and its operating point falls back to a
+       transient start at ss, -20 C.
+     - Check the long devices once against the non-quasi-static PSP,
+       decouple VBP_CSA and VF in the column, start from a settled point.
+     - The column decouples both lines, with poles of 12.7 to 46.4 kHz and
+       48.5 to 68.1 kHz (column bias datasheet, section 6). ``make noise``
+       on the extracted csa gives the column 0.2 % of the noise power behind
+       a 30 ns pole, against 11.9 % with the undecoupled column (CSA noise
+       design aid). Open: plan:case:noise_nqs, plan:case:noise_settled and
+       plan:case:noise_column_share, for the noise bench.
+   * - R16
+     - medium-high
+     - The gain-limit diode holds the DC loop gain at 3.3 to 60, so OUT - IN
+       reaches -4.0 and +4.7 mV and MF carries up to 0.6 nA at rest.
+     - A DC loop gain of at least 65, OUT - IN within 1 mV from 0 to 10 nA,
+       margin and the two-hit run as before.
+     - ``make loop`` at six corners and the two-hit run at ff, 27 C and ss,
+       -20 C (leakage loop datasheet, sections 4 and 5, and the attempts of
+       section 10). Open: the leak bench on the pixel.
+   * - R17
+     - medium
+     - At power-up with 10 nA, GL falls only through RL's leakage, and OUT
+       stays near 1.09 V for about 9 s at ss, -20 C.
+     - A reset device joining DRIVE and GL while the new pin LEAK_RST is
+       high.
+     - MX on LEAK_RST. The power-up run of ``make loop`` at ss, -20 C and
+       10 nA, with LEAK_RST high for 1 ms, brings OUT within 1.41 mV of its
+       settled baseline by 10 ms, against 5 mV. Without MX, OUT stands at
+       1.09 V at 10 ms (leakage loop datasheet).
+   * - R18
+     - medium
+     - The ToT at 15000 e- spreads 22.1 % rms against the 10 % aim, the
+       input device and the column replica giving about 12 % each.
+     - The column's replica and IF mirror as 16 copies, the input device
+       near 2 um2 with M2 widened for A0, MF's area doubled.
+     - ``make tot-spread`` with the split by part (ToT spread datasheet,
+       fourth attempt): 10.79 % whole, the input device 7.90 % and the
+       column 1.80 %. plan:target:tot_spread stays open with that figure.

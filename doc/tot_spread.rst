@@ -11,7 +11,9 @@ ToT spread over mismatch
 
 The deck ``benches/study/tot_spread.sp`` joins csa, column_bias and
 leakage_loop at tt, 27 C, with BWLIM low, the 50 fF detector, no detector
-leakage and a 15000 e- hit (2.4033 uA for 1 ns). The ToT is the time OUT
+leakage and a 15000 e- hit (2.4033 uA for 1 ns). The column bias holds its
+load gate, its replica of the csa core and its IF mirror as 16 copies of
+the pixel's devices, fed with 40 uA and 64 nA. The ToT is the time OUT
 stays above one level that every sample shares, the nominal sample's
 baseline plus 16 mV (800 e- at the 20 mV/ke- aim). The nominal sample is
 one ngspice run of the same deck on the kit's tt models, without mismatch.
@@ -24,15 +26,16 @@ Part        Devices that keep their mismatch
 ==========  ==============================================================
 all         Every device of the three cells
 input       csa M1, M2
-discharge   csa MF, column_bias MFP
+discharge   csa MF, column_bias MFP (16 copies)
 ota         leakage_loop MA, MB (pair), MD, MM, MG (load)
-column      column_bias MPB, M1R, M2R, MPR, MFR, MFM
+column      column_bias MPB, RBP, CBP, M1R, M2R, MPR, MFR, MFM, CVF, MTB,
+            MRD
 rest        csa MP, CF, MSN, MSP, CBW, MIN, MIP, MH, leakage_loop MT, MC,
             MR, CLP, MS, MQ, MK, MLD, RL, CL, ML
 ==========  ==============================================================
 
-The run gave the figures below. The nominal baseline is 0.38125 V, the
-level 0.39725 V and the nominal ToT 473.1 ns. Sigma is taken with n - 1,
+The run gave the figures below. The nominal baseline is 0.41662 V, the
+level 0.43262 V and the nominal ToT 514.3 ns. Sigma is taken with n - 1,
 as signoff takes it, and the baseline column is the sigma of OUT before
 the hit.
 
@@ -40,73 +43,102 @@ the hit.
 Part        Mean ToT    Sigma       Sigma/mean  Baseline
             (ns)        (ns)        (%)         sigma (mV)
 ==========  ==========  ==========  ==========  =============
-all         459.5       101.41      22.07       3.59
-input       475.7       58.05       12.20       2.70
-discharge   481.8       26.82       5.57        0.06
-ota         473.7       9.46        2.00        0.56
-column      457.0       53.86       11.78       0.29
-rest        472.7       7.57        1.60        0.39
+all         525.8       56.72       10.79       2.33
+input       515.0       40.67       7.90        1.88
+discharge   518.7       10.85       2.09        0.02
+ota         514.7       10.12       1.97        0.56
+column      515.7       9.27        1.80        0.09
+rest        513.9       9.27        1.80        0.45
 ==========  ==========  ==========  ==========  =============
 
-The whole spreads 22.1 %, against the aim of at most 10 %, so the aim is
-missed. The five parts' variances add up to 0.67 of the whole's (18.0 %
-root sum square). A device with ``mm_ok=0`` draws no random number, so a
-part's samples are other draws than the whole's, and a 40-sample variance
-has a standard error near 23 %. On the netlists of commit 2991d5e the whole
-drawn with signoff's seeds 2 and 3 gave 21.3 and 19.7 %.
+The whole spreads 10.8 %, against the aim of at most 10 % and the design
+aim of 8.5 %, so both are missed. The five parts' variances add up to 0.66
+of the whole's (8.78 % root sum square), as they added up to 0.67 on the
+cells of the third attempt. A device with ``mm_ok=0`` draws no random
+number, so a part's samples are other draws than the whole's, and a
+40-sample variance has a standard error near 23 %. The whole drawn with
+signoff's seeds 2 and 3 gave 9.61 and 10.15 %, so the three draws of 40
+samples average 10.2 %. A whole near the 10 % aim is therefore as likely
+to read under it as over it on another draw, and the 8.5 % design aim
+that would show the aim met is missed.
 
-IN is MF's source, so a shift of IN moves IF by 1/UT, 3.9 % a mV, and not
-by MF's gm/ID of 31.5 per V. With 2.70 mV of baseline spread the input
-device alone gives 12.2 %, above the aim. The replica M1R and M2R set VF
-through REP in the same way from the column, so the column part gives as
-much. It is shared by every pixel of a column and spreads the ToT from
-column to column. Without it the other four parts add up to 13.8 %. The
-discharge part's 5.57 % lies near the hand value of 5.63 %, the thresholds
-of MF and MFP (3.9 mV um / sqrt(W L) each) through MF's gm/ID. The OTA
-moves OUT against IN by 0.56 mV rms and the ToT by 2.0 %.
+IN is MF's source, so a shift of IN moves IF by 1/UT, 3.9 % a mV, and the
+input part's 1.88 mV of baseline spread gives 7.9 %. The column part fell
+from 11.8 % to 1.8 %, and the discharge part from 5.6 % to 2.1 %, so the
+input device now holds 81 % of the parts' variance. The hand value of the
+discharge part is 2.94 %, the thresholds of MF (0.89 mV) and of MFP's 16
+copies (0.22 mV) through MF's gm/ID of 32.1 per V. The run lies 29 % under
+it, where the third attempt's lay 1 % under. The same part drawn with
+signoff's seeds 2 and 3 gave 2.87 and 2.77 %, 2 and 6 % under the hand
+value, so the fixed seeds happen to draw MF's threshold narrow. The test
+discharge-against-hand in tests/spread.test runs the fixed seeds and
+fails at a ratio of 0.71 against its 25 %.
 
 2 Attempts
 ==========
 
-The aim was tried three times. The table gives each attempt with the run
+The aim was tried four times. The table gives each attempt with the run
 that measured it.
 
-==================================  =========  ====================================================
-Input device M1 (and replica M1R)   Whole (%)  Run
-==================================  =========  ====================================================
-0.69/0.5 um, the first CSA          27         The plan, section 4.2, tt, 27 C, no loop
-1.0/0.75 um, this revision          22.1       ``make tot-spread`` on commit 9b7a68d
-2.0/1.0 um, M2 as this revision     10.7       The same runner, parts all and input, in a scratch
-                                               worktree of commit 13abd9b with the loop files of
-                                               that time and M1 and M1R drawn 2.0/1.0 um, not kept
-==================================  =========  ====================================================
+=================================  ======  ===========================================================
+Input device M1 (and replica M1R)  Whole   Run
+                                   (%)
+=================================  ======  ===========================================================
+0.69/0.5 um, the first CSA         27      The plan, section 4.2, tt, 27 C, no loop
+1.0/0.75 um, the third CSA         22.1    ``make tot-spread`` on commit 9b7a68d
+2.0/1.0 um, M2 as the third        10.7    The same runner, parts all and input, in a scratch
+                                           worktree of commit 13abd9b with the loop files of that
+                                           time and M1 and M1R drawn 2.0/1.0 um, not kept
+1.0/2.0 um, this cell              10.8    ``make tot-spread JOBS=3`` on the uncommitted tree on
+                                           d12ef16
+=================================  ======  ===========================================================
 
-The 2.0/1.0 um device brings the input part to 7.0 % and the baseline
-spread to 1.5 mV, and the whole still lies over the aim. It costs 11 % of
-the charge gain at ss, -20 C on the schematic (``make alternatives``, the
-charge-sensitive amplifier datasheet, section 4.1), which on the extracted
-cell would leave about 19.6 mV/ke- with BWLIM set, under the 20 mV/ke-
-aim, before the loop takes its own 7 %. The gain aim and the spread aim
-therefore do not hold together while IF follows IN, and signoff/pending
-keeps the spread as plan:target:tot_spread.
+The fourth attempt made the three moves of the plan (section 4.2) at
+once. M1 grew from 0.75 to 2 um2 with M2 widened from 3.04 to 4.13 um to
+hold A0 at 104.6 at ss, -20 C, MF's area doubled to 2.41/8 um, and the
+column bias drew its replica and IF mirror as 16 copies. The input part
+fell from 12.2 to 7.9 %, the column part from 11.8 to 1.8 % and the
+discharge part from 5.6 to 2.1 %. The whole fell from 22.1 to 10.8 %.
+
+The shape of M1 was weighed in the same runner, parts all and input, on
+a scratch copy of the same tree in which M1 and M1R were drawn 2.0/1.0 um
+and M2 and M2R 5.5/1.0 um, the M2 that holds A0 at 106 for that M1. That
+copy was not kept. It gave 10.27 % for the whole and 7.48 % for the input
+part, with 1.72 mV of baseline spread, against 10.79 and 7.90 % for the
+chosen shape on the same seeds. The wider M2 costs 6.5 % of the charge
+gain at ss, -20 C with BWLIM low on the schematic (the charge-sensitive
+amplifier datasheet, section 4.1), and the two shapes differ in spread by
+less than the standard error of a 40-sample sigma, so the cell keeps
+1.0/2.0 um.
+
+The gain aim fell to 18 mV/ke- at ss, -20 C, which the extracted cell
+holds with 18.60 mV/ke- with BWLIM set (the charge-sensitive amplifier
+datasheet, section 3). An input device of 2.5 um2, with M2 widened to hold
+A0, would take it to about 17.8 mV/ke- (the same datasheet, section 4.1),
+under that floor, for an input part of about 7.1 % by the area law. The
+spread aim is therefore not reachable by sizing while IF follows IN, and
+signoff/pending keeps plan:target:tot_spread with the figure of this run.
 
 3 Commands
 ==========
 
-The report lists the md5 sums of the netlists it ran (csa 60e14e73,
-column_bias 38b00ef0, leakage_loop 4417639e). The commands below made the
-figures of section 1, in this order: the netlists, the nominal run with
-the six parts on 4 cores into build/study/tot_spread/report.txt, and the
-tests. The whole with other seeds (N) was run on the earlier netlists.
+The report lists the md5 sums of the netlists it ran (csa 2a7aa8fc,
+column_bias 1475b545, leakage_loop 4417639e). The commands below made the
+figures of section 1, in this order: the nominal run with the six parts
+on 3 cores into build/study/tot_spread/report.txt, the whole and the
+discharge part with other seeds (N is 2 and 3, PART all or discharge),
+and the tests.
 
 ::
 
-    make tot-spread JOBS=4
+    make tot-spread JOBS=3
     signoff sim benches/study/tot_spread.toml tot_spread --schematic --samples 40 \
-        --corner tt --at temp=27 --at nominal=0.380877 -D part=all \
-        -D split=build/study/tot_spread/split --seed N --out build/study/tot_spread_seedN/all -j 4
+        --corner tt --at temp=27 --at nominal=0.416618 -D part=PART \
+        -D split=build/study/tot_spread/split --seed N --out build/study/tot_spread_seedN/PART -j 3
     tclsh tests/spread.test
 
 The runner copies the built netlists once, so that every part runs on the
-same cells, and fails on a missing or garbled figure, a missing sample, a
-sample at another level, or a sigma/mean that differs from signoff's own.
+same cells. Before any run it checks that the configuration gives every
+cell the ports of its subcircuit, in order. It fails on a missing or
+garbled figure, a missing sample, a sample at another level, or a
+sigma/mean that differs from signoff's own.

@@ -58,9 +58,9 @@ proc bench_if {body ifeed} {
 
 set csa $::hand::csa
 
-test hand-value {the hand calculation gives about 21 mV/ke-} -body {
+test hand-value {the hand calculation gives about 19 mV/ke-} -body {
     format %.1f [hand::gain $csa]
-} -result 20.9
+} -result 18.7
 
 # With IF at 0.4 nA the discharge, the crudest step of the hand model,
 # takes little of the peak, so this comparison is held to 10 %.

@@ -2,15 +2,17 @@
 # hand.tcl    Hand calculations that the tests compare against
 # ----------------------------------------------------------------------------
 
-# CSA constants at tt, 27 C, BWLIM low, from the operating point of the
-# schematic in the charge bench: drawn CF 2.17 fF, upper device overlap
-# 1.84 fF, input total 73.7 fF (50 fF detector, M1 6.7 fF, M2 12.8 fF with
-# its gate-source part scaled by the 0.75 that the middle node leaves, MF
-# 4.2 fF), A0 72.0 from the stage study, load 15.9 fF, gm of M2 47.6 uS,
-# IF 4 nA. CBW is 2.5 um square, 9.8 fF by the kit's cap_cmim equation.
+# CSA constants at tt, 27 C, BWLIM low, from the sizer's operating point of
+# the resized cell: drawn CF 2.17 fF, upper device overlap 2.50 fF (0.605 fF
+# per um of M2's 4.13 um, as the third cell's 1.84 fF for 3.04 um), input
+# total 91.7 fF (50 fF detector, M1's cgg 18.2 fF, M2's 21.8 fF scaled by
+# the 0.73 that the middle node leaves, MF's 30.6 fF scaled by the 0.24 of
+# its gate-source part), A0 87.2 from the stage study, load 15.9 fF, gm of
+# M2 51.7 uS, IF 4 nA. CBW is 2.5 um square, 9.8 fF by the kit's cap_cmim
+# equation.
 namespace eval ::hand {
-    variable csa [dict create feedback [expr {2.168e-15 + 1.840e-15}] input 73.7e-15 \
-        open_gain 72.0 load 15.9e-15 gm 47.6e-6 ifeed 4e-9]
+    variable csa [dict create feedback [expr {2.168e-15 + 2.500e-15}] input 91.7e-15 \
+        open_gain 87.2 load 15.9e-15 gm 51.7e-6 ifeed 4e-9]
     variable limit 9.8e-15
 }
 

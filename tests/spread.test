@@ -12,6 +12,7 @@ set scratch [file join $root build tests spread]
 set runner  [file join $root benches study tot_spread.tcl]
 set splitter [file join $root benches study split.tcl]
 source $runner
+source [file join $root sizer sizes.tcl]
 
 # The sample runs share the cores that make was given as JOBS, and four
 # when the file runs alone.
@@ -255,6 +256,43 @@ test moments-one {a spread of one sample fails} -body {
     set message
 } -result {a spread needs at least two values, got 1}
 
+# ----------------------------------------------------------------------------
+# Configuration ports
+# ----------------------------------------------------------------------------
+
+proc templates {args} {
+    global root
+    set result {}
+    foreach cell $args {
+        lappend result [file join $root netlists $cell.spice]
+    }
+    return $result
+}
+
+test ports-committed {the study's configuration gives every cell its template's ports} -body {
+    spread::check_ports [file join $root $spread::config] [templates csa column_bias leakage_loop]
+} -result {}
+
+test ports-short {a cell short of one port fails} -body {
+    spread::check_ports [file join $cases spread_ports_short.toml] [templates csa column_bias]
+} -returnCodes error -match glob -result {*spread_ports_short.toml gives column_bias the ports VF VBP_CSA VB_LEAK VR_LEAK IREF_F AVDD_F VDDA VSS, its subcircuit VF VBP_CSA VB_LEAK VR_LEAK IREF_P IREF_F AVDD_F VDDA VSS}
+
+test ports-order {two ports exchanged fail} -body {
+    spread::check_ports [file join $cases spread_ports_order.toml] [templates column_bias csa]
+} -returnCodes error -match glob -result {*spread_ports_order.toml gives csa the ports IN OUT VBP_CSA VF BWLIM VDDA VSS, its subcircuit IN OUT VF VBP_CSA BWLIM VDDA VSS}
+
+test ports-no-cell {a netlist of a cell that the configuration lacks fails} -body {
+    spread::check_ports [file join $cases spread_ports_short.toml] [templates leakage_loop]
+} -returnCodes error -match glob -result {*spread_ports_short.toml gives no ports for leakage_loop}
+
+test ports-unnamed {ports given before the cell's name fail} -body {
+    spread::check_ports [file join $cases spread_ports_unnamed.toml] [templates csa]
+} -returnCodes error -match glob -result {*spread_ports_unnamed.toml gives ports before the name of a cell}
+
+test ports-no-subcircuit {a netlist without a subcircuit fails} -body {
+    spread::check_ports [file join $cases spread_ports_short.toml] [list [file join $cases spread_sample.log]]
+} -returnCodes error -match glob -result {*spread_sample.log defines no subcircuit}
+
 test runner-unknown-part {the runner refuses an unknown part before any run} -body {
     set status [catch {exec [info nameofexecutable] $runner [file join $scratch cli] 1 pair 2>@1} message]
     list $status [string match {*unknown part pair*} $message]
@@ -281,9 +319,33 @@ proc operating {path instance} {
     error "$path has no row $instance"
 }
 
+# Drawn copies of a device in a size table.
+proc copies {path instance} {
+    set table [::sizes::read $path]
+    if {![dict exists $table $instance]} {
+        error "$path has no row $instance"
+    }
+    return [dict get $table $instance count]
+}
+
+# The threshold spread in V of a device of W um by L um drawn count times
+# in parallel, from the kit's 3.9 mV um / sqrt(W L).
+proc threshold_sigma {w l count} {
+    return [expr {3.9e-3 / sqrt($count * $w * $l)}]
+}
+
+test threshold-sigma-copies {16 copies in parallel spread a quarter of one} -body {
+    format %.4f [expr {[threshold_sigma 2.41 8 16] / [threshold_sigma 2.41 8 1]}]
+} -result 0.2500
+
+test copies-missing {a size table without the device fails} -body {
+    copies [file join $cases column_sizes.csv] MFX
+} -returnCodes error -match glob -result {*column_sizes.csv has no row MFX}
+
 # With only MF and MFP drawn, IF follows the difference of their thresholds
 # through MF's gm/ID, the 1 / (n UT) of weak inversion, and the ToT follows
-# 1 / IF. Each threshold has the kit's 3.9 mV um / sqrt(W L). The 25 %
+# 1 / IF. Each threshold has the kit's 3.9 mV um / sqrt(W L), and MFP's
+# parallel copies count as one device of their whole area. The 25 %
 # tolerance is two standard errors of a 40-sample sigma (11 %) with some
 # room for the kit's width and mobility terms, which this leaves out.
 test discharge-against-hand {the discharge part's ToT spread lies within 25 % of the threshold hand value} -body {
@@ -293,15 +355,15 @@ test discharge-against-hand {the discharge part's ToT spread lies within 25 % of
     if {![regexp -line {^discharge\s+\S+\s+\S+\s+(\S+)\s+\S+$} $report -> spread]} {
         error "report has no discharge line"
     }
-    set mf  [operating [file join $root build sizes csa.op.csv] MF]
-    set mfp [operating [file join $root build sizes column_bias.op.csv] MFP]
     set square 0.0
-    foreach row [list $mf $mfp] {
-        set area [expr {[dict get $row w_um] * [dict get $row l_um]}]
-        set square [expr {$square + (3.9e-3 / sqrt($area)) ** 2}]
+    foreach {cell instance} {csa MF column_bias MFP} {
+        set row [operating [file join $root build sizes $cell.op.csv] $instance]
+        set count [copies [file join $root build sizes $cell.csv] $instance]
+        set square [expr {$square + [threshold_sigma [dict get $row w_um] [dict get $row l_um] $count] ** 2}]
     }
+    set mf [operating [file join $root build sizes csa.op.csv] MF]
     set hand [expr {100.0 * sqrt($square) * [dict get $mf gmid_per_v]}]
-    expr {abs($spread / $hand - 1.0) < 0.25}
-} -result 1
+    list [expr {abs($spread / $hand - 1.0) < 0.25}] [format %.2f [expr {$spread / $hand}]]
+} -match glob -result {1 *}
 
 cleanupTests

@@ -225,15 +225,54 @@ test alternatives-variant-m2-only {the wide alternative changes M2 alone} -body 
         }
     }
     list $changed [::alternatives::size $wide M2]
-} -result {M2 {4.08/1 x2}}
+} -result {M2 5/1}
 
 test alternatives-variant-unknown {an unknown alternative fails} -body {
     ::alternatives::variant [::sizes::read [file join $root build sizes csa.csv]] wider
-} -returnCodes error -result {alternatives: unknown alternative wider (known: first, chosen, input, wide, narrow)}
+} -returnCodes error -result {alternatives: unknown alternative wider (known: third, chosen, square, larger, wide, narrow)}
 
 test alternatives-variant-no-m2 {a size table without M2 fails} -body {
     ::alternatives::variant [dict remove [::sizes::read [file join $root build sizes csa.csv]] M2] narrow
 } -returnCodes error -result {alternatives: the size table has no M2}
+
+# A bench's inline column bias with two copies of M1, one of M2 and of MF,
+# a copy of MP that the runner leaves alone and a look-alike name.
+set inline_bench [join {
+    "xm1r_1  mid  rep  vss  vss  sg13_lv_nmos w=1u l=0.75u ng=1"
+    "xm1r_2  mid  rep  vss  vss  sg13_lv_nmos w=1u l=0.75u ng=1"
+    "xm2r_1  rep  rep  mid  vss  sg13_lv_nmos w=3.04u l=1u ng=1"
+    "xmpr_1  rep  vbp  vdda vdda sg13_lv_pmos w=6.96u l=5u ng=2"
+    "xm1rb   mid  rep  vss  vss  sg13_lv_nmos w=1u l=0.75u ng=1"
+    "XMFP_1  vf   vf   rep  vss  sg13_lv_nmos w=1.19u l=8u ng=1"
+} \n]
+
+proc inline_table {} {
+    global root
+    set table [::sizes::read [file join $root build sizes csa.csv]]
+    dict set table M1 [::sizes::row M1 sg13_lv_nmos 2 1 1 1]
+    dict set table M2 [::sizes::row M2 sg13_lv_nmos 5.5 1 1 1]
+    dict set table MF [::sizes::row MF sg13_lv_nmos 2.41 8 1 1]
+    return $table
+}
+
+test alternatives-replica-sizes {each copy of M1, M2 and MF takes the alternative's size, in any case} -body {
+    ::alternatives::replica $inline_bench [inline_table] charge.sp
+} -result [join {
+    "xm1r_1  mid  rep  vss  vss  sg13_lv_nmos w=2u l=1u ng=1"
+    "xm1r_2  mid  rep  vss  vss  sg13_lv_nmos w=2u l=1u ng=1"
+    "xm2r_1  rep  rep  mid  vss  sg13_lv_nmos w=5.5u l=1u ng=1"
+    "xmpr_1  rep  vbp  vdda vdda sg13_lv_pmos w=6.96u l=5u ng=2"
+    "xm1rb   mid  rep  vss  vss  sg13_lv_nmos w=1u l=0.75u ng=1"
+    "XMFP_1  vf   vf   rep  vss  sg13_lv_nmos w=2.41u l=8u ng=1"
+} \n]
+
+test alternatives-replica-missing {a bench without a copy of M2 fails} -body {
+    ::alternatives::replica [string map {xm2r_1 xm2q_1} $inline_bench] [inline_table] headroom.sp
+} -returnCodes error -result {alternatives: headroom.sp holds no copy xm2r of M2}
+
+test alternatives-replica-garbled {a copy whose size has no unit fails} -body {
+    ::alternatives::replica [string map {"w=1.19u l=8u" "w=1.19 l=8u"} $inline_bench] [inline_table] charge.sp
+} -returnCodes error -result {alternatives: charge.sp: cannot read the size of: XMFP_1  vf   vf   rep  vss  sg13_lv_nmos w=1.19 l=8u ng=1}
 
 test alternatives-no-sizes {the runner fails on a missing size table} -body {
     list [catch {exec tclsh $alternatives_script [file join $root build sizes absent.csv] ss -20 \

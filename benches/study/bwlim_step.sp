@@ -40,38 +40,38 @@ xcbp_1  vbp     vdda    cap_cmim w=37u l=37u
 xcbp_2  vbp     vdda    cap_cmim w=37u l=37u
 
 * replica of the csa core
-xm1r_1  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_2  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_3  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_4  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_5  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_6  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_7  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_8  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_9  mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_10 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_11 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_12 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_13 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_14 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_15 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm1r_16 mid     rep     vss     vss     sg13_lv_nmos w=1u l=0.75u ng=1
-xm2r_1  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_2  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_3  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_4  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_5  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_6  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_7  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_8  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_9  rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_10 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_11 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_12 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_13 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_14 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_15 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
-xm2r_16 rep     rep     mid     vss     sg13_lv_nmos w=3.04u l=1u ng=1
+xm1r_1  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_2  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_3  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_4  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_5  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_6  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_7  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_8  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_9  mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_10 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_11 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_12 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_13 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_14 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_15 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm1r_16 mid     rep     vss     vss     sg13_lv_nmos w=1u l=2u ng=1
+xm2r_1  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_2  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_3  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_4  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_5  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_6  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_7  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_8  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_9  rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_10 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_11 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_12 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_13 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_14 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_15 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
+xm2r_16 rep     rep     mid     vss     sg13_lv_nmos w=4.13u l=1u ng=1
 xmpr_1  rep     vbp     vdda    vdda    sg13_lv_pmos w=6.96u l=5u ng=2
 xmpr_2  rep     vbp     vdda    vdda    sg13_lv_pmos w=6.96u l=5u ng=2
 xmpr_3  rep     vbp     vdda    vdda    sg13_lv_pmos w=6.96u l=5u ng=2
@@ -91,22 +91,22 @@ xmpr_16 rep     vbp     vdda    vdda    sg13_lv_pmos w=6.96u l=5u ng=2
 
 * discharge gate
 iif     vdda    vf      64n
-xmfp_1  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_2  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_3  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_4  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_5  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_6  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_7  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_8  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_9  vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_10 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_11 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_12 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_13 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_14 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_15 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
-xmfp_16 vf      vf      rep     vss     sg13_lv_nmos w=1.19u l=8u ng=1
+xmfp_1  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_2  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_3  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_4  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_5  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_6  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_7  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_8  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_9  vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_10 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_11 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_12 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_13 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_14 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_15 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
+xmfp_16 vf      vf      rep     vss     sg13_lv_nmos w=2.41u l=8u ng=1
 xcvf_1  vf      vss     cap_cmim w=44u l=44u
 xcvf_2  vf      vss     cap_cmim w=44u l=44u
 

@@ -9,11 +9,19 @@ namespace eval ::alternatives {
     # M1 and M2 of each alternative as W, L and fingers. The chosen one is
     # the size table as given, and the others change only these devices.
     variable choices {
-        first   {M1 {0.69 0.5  1}  M2 {4.08 1    2}}
+        third   {M1 {1.0  0.75 1}  M2 {3.04 1    1}}
         chosen  {}
-        input   {M1 {2.0  1    1}}
-        wide    {M2 {4.08 1    2}}
-        narrow  {M2 {2.5  1    1}}
+        square  {M1 {2.0  1    1}  M2 {5.5  1    1}}
+        larger  {M1 {1.25 2    1}  M2 {4.6  1    1}}
+        wide    {M2 {5.0  1    1}}
+        narrow  {M2 {3.5  1    1}}
+    }
+
+    # Inline column bias devices that copy a csa device, by bench instance.
+    variable replicas {
+        xm1r  M1
+        xm2r  M2
+        xmfp  MF
     }
 
     # Figures each section of the log must print once.
@@ -66,6 +74,35 @@ proc ::alternatives::size {table name} {
 # Decks
 # ----------------------------------------------------------------------------
 
+# The benches hold the column bias inline, with copies of M1, M2 and MF that
+# set REP and VF. Each copy is drawn here as the alternative's own device,
+# or REP would sit at another input level than the pixel and move IF.
+proc ::alternatives::replica {body table bench} {
+    variable replicas
+    set lines {}
+    set found {}
+    foreach line [split $body \n] {
+        set instance [string tolower [lindex [regexp -inline {^\S*} $line] 0]]
+        dict for {copy device} $replicas {
+            if {![regexp "^${copy}(_\[0-9\]+)?\$" $instance]} {
+                continue
+            }
+            set card "[dict get $table $device model] [::sizes::parameters [dict get $table $device]]"
+            if {![regsub {\ssg13_lv_\w+\s+w=\S+u\s+l=\S+u(\s+ng=\S+)?\s*$} $line " $card" line]} {
+                error "alternatives: $bench: cannot read the size of: $line"
+            }
+            dict incr found $copy
+        }
+        lappend lines $line
+    }
+    foreach copy [dict keys $replicas] {
+        if {![dict exists $found $copy]} {
+            error "alternatives: $bench holds no copy $copy of [dict get $replicas $copy]"
+        }
+    }
+    return [join $lines \n]
+}
+
 proc ::alternatives::write {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -84,12 +121,14 @@ proc ::alternatives::deck {folder table corner temp} {
     write $netlist [::sizes::fill [measure::contents $template] $table $kit $template]
     set include ".include $netlist"
 
+    set charge [replica [spice::body [file join $root benches charge.sp]] $table charge.sp]
+    set headroom [replica [spice::body [file join $root benches headroom.sp]] $table headroom.sp]
     foreach bwlim {0 1} {
         write [file join $folder charge_$bwlim.cir] [join [list "* charge, bwlim $bwlim" $header \
-            ".param vdd=1.2 bwlim=$bwlim" $include [spice::body [file join $root benches charge.sp]]] \n]
+            ".param vdd=1.2 bwlim=$bwlim" $include $charge] \n]
     }
     write [file join $folder headroom.cir] [join [list "* headroom, bwlim 0" $header \
-        ".param vdd=1.2 bwlim=0" $include [spice::body [file join $root benches headroom.sp]]] \n]
+        ".param vdd=1.2 bwlim=0" $include $headroom] \n]
 
     write [file join $folder stage.cir] [join [list "* gain stage" $header \
         {*}[::stage::lines $table]] \n]

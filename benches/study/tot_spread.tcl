@@ -77,6 +77,58 @@ proc ::spread::statistic {folder count} {
     return $value
 }
 
+# Ports of each [[cell]] of a configuration, by cell name.
+proc ::spread::config_ports {path} {
+    set result {}
+    set inside 0
+    set cell {}
+    foreach line [split [measure::contents $path] \n] {
+        if {[regexp {^\s*\[\[cell\]\]\s*$} $line]} {
+            set inside 1
+            set cell {}
+            continue
+        }
+        if {[regexp {^\s*\[} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> cell]} {
+            continue
+        }
+        if {[regexp {^\s*ports\s*=\s*"([^"]*)"} $line -> ports]} {
+            if {$cell eq {}} {
+                error "$path gives ports before the name of a cell"
+            }
+            dict set result $cell [regexp -all -inline {\S+} $ports]
+        }
+    }
+    return $result
+}
+
+# The configuration must give each cell the ports of its subcircuit, in
+# order. signoff's schematic runs do not compare the two, so a list left
+# behind by a change of a subcircuit would otherwise stand unseen.
+proc ::spread::check_ports {config netlists} {
+    set ports [config_ports $config]
+    foreach netlist $netlists {
+        set text [measure::contents $netlist]
+        if {![regexp -line -nocase {^\s*\.subckt\s+(\S+)(.*)$} $text -> cell list]} {
+            error "$netlist defines no subcircuit"
+        }
+        if {![dict exists $ports $cell]} {
+            error "$config gives no ports for $cell"
+        }
+        set want [string toupper [regexp -all -inline {\S+} $list]]
+        set have [string toupper [dict get $ports $cell]]
+        if {$have ne $want} {
+            error "$config gives $cell the ports [join $have], its subcircuit [join $want]"
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Statistics
 # ----------------------------------------------------------------------------
@@ -264,6 +316,7 @@ if {[catch {
         }
     }
     set netlists [spread::snapshot [file join $root build netlists] [file join $folder netlists]]
+    spread::check_ports [file join $root $spread::config] $netlists
     set nominal [spread::nominal [file join $folder nominal] $netlists]
     set results {}
     foreach part $chosen {

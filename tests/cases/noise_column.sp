@@ -1,0 +1,23 @@
+* noise_column.sp    Column deck with supplies and bias
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vdda   vdda   0      1.2
+vss    vss    0      0
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+ibp    iref_p   vss      40u
+xbias  vf       vbp      iref_p   vdda     vss      column_bias
+
+* ----------------------------------------------------------------------------
+* Pixel at rest
+* ----------------------------------------------------------------------------
+
+xcsa   in     out    vf     vbp    vss    vdda   vss    csa
+
+.end
