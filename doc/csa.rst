@@ -220,7 +220,8 @@ therefore requested by VGS, at 0.145 V, which draws it 2.41 um wide at
 variance of its threshold. The column bias's MFP repeats this request as
 16 parallel copies at 16 times the current. MP at gm/ID 9 and 5 um is the
 third cell's load. Its gm of 22.5 uS gave the largest share of the output
-noise in the design review (M8). No noise run of this cell is given here.
+noise in the design review (M8). The CSA noise design aid gives the noise
+of this cell.
 
 The figures below are from ``tclsh benches/study/csa_stage.tcl
 build/sizes/csa.csv CORNER TEMP`` on the sizes of the uncommitted tree on
