@@ -87,12 +87,16 @@ curves: $(TABLES_BUILT)
 alternatives: build/sizes/csa.csv
 	tclsh benches/study/csa_alternatives.tcl build/sizes/csa.csv ss -20 build/study/alternatives
 
-# The leakage loop at six corners, the two-hit transient and the gain
-# that the loop costs, each on the schematic netlists.
+# The leakage loop at six corners, the two-hit transient at the fast and
+# the slow corner, the gain and the noise that the loop costs, and the
+# power-up with and without its reset, each on the schematic netlists.
 loop: $(NETLISTS)
 	tclsh benches/loop/corners.tcl build/netlists build/loop/corners
-	tclsh benches/loop/two_hit.tcl build/netlists build/loop/two_hit
+	tclsh benches/loop/two_hit.tcl build/netlists build/loop/two_hit/ff_27 ff 27
+	tclsh benches/loop/two_hit.tcl build/netlists build/loop/two_hit/ss_-20 ss -20
 	tclsh benches/loop/gain.tcl build/netlists build/loop/gain
+	tclsh benches/loop/noise.tcl build/netlists build/loop/noise
+	tclsh benches/loop/power_up.tcl build/netlists build/loop/power_up
 
 # signoff ends a part whose row misses with exit 1, which the runner takes
 # as a finding. It fails on any missing figure or sample.

@@ -18,34 +18,43 @@ request MB  {device pmos  l 2.0   gmid 30.5  id 2.5e-8   vds 0.53  vsb 0}
 group   MA MB
 
 # mirror load, gain limit and steering device
-# MG is a diode on the OTA output, one finger of MD's four, which holds the
-# OTA gain near 4. Each device is requested at the current it carries with
-# the OTA output at MD's level, so that the group draws them in proportion,
-# MS at all of MC's 75 nA.
-request MD  {device nmos  l 10    gmid 30.5  id 2.5e-8   vds 0.13  vsb 0}
-request MM  {device nmos  l 10    gmid 30.5  id 1.9e-8   vds 0.12  vsb 0}
-request MG  {device nmos  l 10    gmid 30.5  id 6e-9     vds 0.12  vsb 0}
-request MS  {device nmos  l 10    gmid 30.5  id 7.5e-8   vds 0.19  vsb 0}
-group   MD MM MG MS
+# MG and MGD are stacks of three of MD's fingers, diodes on the OTA output
+# and on MD's drain. The pair sees them alike, so they add no offset, and
+# MG holds the OTA gain near 4 at every corner. Each device is requested at
+# the current one finger carries with the OTA output at MD's level, so that
+# the group draws them alike and MS in three fingers.
+request MD  {device nmos  l 10    gmid 25    id 1.875e-8 vds 0.2   vsb 0}
+request MM  {device nmos  l 10    gmid 25    id 1.875e-8 vds 0.2   vsb 0}
+request MG  {device nmos  l 10    gmid 25    id 1.875e-8 vds 0.2   vsb 0  count 3}
+request MGD {device nmos  l 10    gmid 25    id 1.875e-8 vds 0.2   vsb 0  count 3}
+request MS  {device nmos  l 10    gmid 25    id 6.25e-8  vds 0.2   vsb 0}
+group   MD MM MG MGD MS
 
 # subtraction mirror
 request MQ  {device nmos  l 10    gmid 22    id 3e-8     vds 0.19  vsb 0}
 request MK  {device nmos  l 10    gmid 22    id 3e-8     vds 0.93  vsb 0}
 group   MQ MK
 
+# DRIVE pull-up
+# MU takes the first 19.5 nA of MK, so that ML is off while MK carries
+# less. Its size sets the leakage at which the OTA sits at its rest level,
+# near 5 nA.
+request MU  {device pmos  l 10    gmid 20    id 1.95e-8  vds 0.3   vsb 0}
+
 # ML and its reference
-# ML is short and narrow because the gate current of a longer ML, on the
-# order of RL's own leakage at ss, -20 C, would hold GL high.
-request MLD {device pmos  l 0.35  vgs  0.27  id 2e-8     vds 0.27  vsb 0}
-request ML  {device pmos  l 0.35  vgs  0.27  id 1e-8     vds 0.82  vsb 0}
+# ML is narrow because its gate current at ss, -20 C, a few fA, has to
+# cross RL towards DRIVE, where RL conducts only its own leakage.
+request MLD {device pmos  l 0.5   vgs  0.32  id 1e-8     vds 0.32  vsb 0}
+request ML  {device pmos  l 0.5   vgs  0.32  id 1e-8     vds 0.8   vsb 0}
 group   MLD ML
 
-# OUT-side low pass
-# MR rests at a VDS of microvolts and carries IR only while a hit
-# saturates it, so it is requested at that current a few UT into
-# saturation, as its copy MRD in the column bias is.
+# OUT-side and IN-side low passes
+# MR and MRI rest at a VDS of microvolts and carry IR only while a hit
+# saturates them, so they are requested at that current a few UT into
+# saturation, as their copy MRD in the column bias is.
 request MR  {device nmos  l 10    vgs  0.10  id 2.6e-10  vds 0.1   vsb 0.4}
-cap     CLP       cap_cmim       23.0   23.0
+request MRI {device nmos  l 10    vgs  0.10  id 2.6e-10  vds 0.1   vsb 0.4}
+cap     CLP       cap_cmim       20.5   20.5
 
 # loop low pass
 # RL is one 0.5 um finger. Its 3.5 pA at 10 mV is the least current that
@@ -54,3 +63,7 @@ cap     CLP       cap_cmim       23.0   23.0
 # tables' greatest VSB of 0.6 V.
 request RL  {device nmos  l 10    vgs  0     id 3.5e-12  vds 0.01  vsb 0.6  finger 0.5  fingers 1  count 2}
 cap     CL        cap_cmim       18.0   18.0
+
+# reset switch
+# MX is requested with its source on DRIVE at power-up, 0.7 V above VSS.
+request MX  {device nmos  l 0.13  vgs  0.5   id 1.4e-7   vds 0.1   vsb 0.6}

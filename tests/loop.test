@@ -26,26 +26,39 @@ proc case {name} {
 # ----------------------------------------------------------------------------
 
 test loop-cut-ports {the cut cell gains the ports OTA and BREAK} -body {
-    set path [loop::break_netlist [case loop_cell.spice] [file join $scratch cut.spice]]
+    set path [loop::break_netlist [case loop_reset_cell.spice] [file join $scratch cut.spice]]
     lsearch -inline -regexp [split [loop::read_text $path] \n] {^\.subckt}
-} -result {.subckt leakage_loop IN OUT VB_LEAK VR_LEAK VDDA VSS OTA BREAK}
+} -result {.subckt leakage_loop IN OUT VB_LEAK VR_LEAK LEAK_RST VDDA VSS OTA BREAK}
 
 test loop-cut-gate {MS takes its gate from BREAK and MM keeps OTA} -body {
     set lines [split [loop::read_text [file join $scratch cut.spice]] \n]
     list [lindex [lsearch -inline -regexp $lines {^XMS}] 2] [lindex [lsearch -inline -regexp $lines {^XMM}] 1]
 } -result {BREAK OTA}
 
+test loop-cut-reset {the reset switch stays on LEAK_RST} -body {
+    set lines [split [loop::read_text [file join $scratch cut.spice]] \n]
+    lrange [lsearch -inline -regexp $lines {^XMX}] 1 3
+} -result {DRIVE LEAK_RST GL}
+
 test loop-cut-no-ms {a cell without MS fails} -body {
-    loop::break_netlist [case loop_cell_no_ms.spice] [file join $scratch cut_no_ms.spice]
-} -returnCodes error -match glob -result {loop: *loop_cell_no_ms.spice has 1 leakage_loop lines and 0 MS lines, not one each}
+    loop::break_netlist [case loop_reset_no_ms.spice] [file join $scratch cut_no_ms.spice]
+} -returnCodes error -match glob -result {loop: *loop_reset_no_ms.spice has 1 leakage_loop lines and 0 MS lines, not one each}
+
+test loop-cut-two-ms {a cell with two MS lines fails} -body {
+    loop::break_netlist [case loop_reset_two_ms.spice] [file join $scratch cut_two_ms.spice]
+} -returnCodes error -match glob -result {loop: *loop_reset_two_ms.spice has 1 leakage_loop lines and 2 MS lines, not one each}
 
 test loop-cut-ms-gate {an MS whose gate is not on OTA fails} -body {
-    loop::break_netlist [case loop_cell_ms_gate.spice] [file join $scratch cut_gate.spice]
-} -returnCodes error -match glob -result {loop: MS in *loop_cell_ms_gate.spice has its gate on DIODE, not on OTA}
+    loop::break_netlist [case loop_reset_ms_gate.spice] [file join $scratch cut_gate.spice]
+} -returnCodes error -match glob -result {loop: MS in *loop_reset_ms_gate.spice has its gate on DIODE, not on OTA}
+
+test loop-cut-six-ports {a cell line without LEAK_RST fails} -body {
+    loop::break_netlist [case loop_cell.spice] [file join $scratch cut_six.spice]
+} -returnCodes error -match glob -result {loop: *loop_cell.spice has no seven-port leakage_loop line: .subckt leakage_loop IN OUT VB_LEAK VR_LEAK VDDA VSS}
 
 test loop-cut-ports-short {a cell line with five ports fails} -body {
     loop::break_netlist [case loop_cell_ports.spice] [file join $scratch cut_ports.spice]
-} -returnCodes error -match glob -result {loop: *has no six-port leakage_loop line*}
+} -returnCodes error -match glob -result {loop: *has no seven-port leakage_loop line*}
 
 test loop-cut-missing {a missing netlist fails} -body {
     loop::break_netlist [case loop_absent.spice] [file join $scratch cut_absent.spice]
@@ -141,6 +154,39 @@ test loop-gain-missing {a missing gain file fails} -body {
 } -returnCodes error -match glob -result {loop: cannot read *loop_gain_absent.dat}
 
 # ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+# The case holds each device's parts before and after its whole, a part
+# printed twice, and MR beside MRI, whose name begins with MR's.
+test loop-noise-devices {each device keeps its whole noise and drops its parts} -body {
+    set devices [loop::noise_devices [loop::noise_entries [loop::read_text [case loop_noise.log]]]]
+    lsort [dict keys $devices]
+} -result {xcsa.xmf xloop.xcl xloop.xmg_1 xloop.xmr xloop.xmri}
+
+test loop-noise-whole {a device's figure is its whole, not a part} -body {
+    set devices [loop::noise_devices [loop::noise_entries [loop::read_text [case loop_noise.log]]]]
+    format "%.6e %.6e" [dict get $devices xcsa.xmf] [dict get $devices xloop.xmri]
+} -result {1.091302e-03 2.920333e-04}
+
+test loop-noise-sum {the loop's noise is the root sum square of its devices} -body {
+    set devices [loop::noise_devices [loop::noise_entries [loop::read_text [case loop_noise.log]]]]
+    format %.6e [loop::noise_of $devices xloop.]
+} -result [format %.6e [expr {sqrt(3.279252e-04 ** 2 + 2.920333e-04 ** 2 + 3e-06 ** 2 + 4e-06 ** 2)}]]
+
+test loop-noise-prefix {no device under the prefix fails} -body {
+    loop::noise_of [loop::noise_devices [loop::noise_entries [loop::read_text [case loop_noise.log]]]] xbias.
+} -returnCodes error -result {loop: no device noise under xbias.}
+
+test loop-noise-garbled {a noise that is no number fails} -body {
+    loop::noise_entries [loop::read_text [case loop_noise_garbled.log]]
+} -returnCodes error -result {loop: the noise of n.xloop.xmri.nsg13_lv_nmos is no number: nan}
+
+test loop-noise-none {a log without device noise fails} -body {
+    loop::noise_entries [loop::read_text [case loop_noise_none.log]]
+} -returnCodes error -result {loop: the noise run printed no device noise}
+
+# ----------------------------------------------------------------------------
 # Picks
 # ----------------------------------------------------------------------------
 
@@ -178,14 +224,17 @@ test loop-pick-empty {no rows fail} -body {
 
 # Each limit with a value just inside and just past it.
 foreach {figure inside past} {
-    pm_deg          60.01   59.99
-    tau_us          50.01   49.99
-    drop_uv         -999.9  -1000.1
-    own_na          199.9   200.1
-    tot_change_pct  -1.99   2.01
-    shift_mv        9.99    10.01
-    out_in_mv       -0.99   1.01
-    ugf_hz          999     1001
+    pm_deg           60.01   59.99
+    tau_us           50.01   49.99
+    drop_uv          -999.9  -1000.1
+    own_na           199.9   200.1
+    tot_change_pct   -1.99   2.01
+    shift_mv         9.99    10.01
+    noise_share_pct  -4.99   5.01
+    recovery_mv      4.99    -5.01
+    out_in_mv        -0.99   1.01
+    loop_gain        65.01   64.99
+    ugf_hz           999     1001
 } {
     test loop-target-$figure "$figure is judged on both sides of its limit" -body {
         list [loop::verdict $figure $inside] [loop::verdict $figure $past]
@@ -228,9 +277,9 @@ test loop-hand-mr {MR lies within 10 % of UT / IR} -constraints netlists -body {
     within [expr {[figure tt_27_1n_mr_mohm] * 1e6}] [expr {$thermal / 0.26e-9}] 0.10
 } -result 1
 
-# CLP is 23 um square at the kit's 1.5 fF/um2, with MA's gate beside it.
+# CLP is 20.5 um square at the kit's 1.5 fF/um2, with MA's gate beside it.
 test loop-hand-tau {the low pass lies within 10 % of MR times CLP and MA's gate} -constraints netlists -body {
-    set capacitance [expr {23.0 * 23.0 * 1.5e-15 + [figure tt_27_1n_mb_cgg_ff] * 1e-15}]
+    set capacitance [expr {20.5 * 20.5 * 1.5e-15 + [figure tt_27_1n_ma_cgg_ff] * 1e-15}]
     within [expr {[figure tt_27_1n_tau_us] * 1e-6}] [expr {[figure tt_27_1n_mr_mohm] * 1e6 * $capacitance}] 0.10
 } -result 1
 
@@ -240,9 +289,10 @@ test loop-hand-drop {the drop is minus MR times MA's gate current} -constraints 
     within [figure tt_27_1n_drop_uv] [expr {-[figure tt_27_1n_mr_mohm] * [figure tt_27_1n_ma_gate_pa]}] 0.10
 } -result 1
 
-# The tail's 50 nA, MC's 75 nA and MLD at twice ML.
-test loop-hand-current {the loop's own current lies within 10 % of 125 nA and twice ML} -constraints netlists -body {
-    within [figure tt_27_10n_own_na] [expr {125.0 + 2.0 * [figure tt_27_10n_ml_na]}] 0.10
+# The tail's 50 nA, MC's 75 nA, MU's 19.5 nA, which MK carries before
+# MLD, and MLD at ML's current.
+test loop-hand-current {the loop's own current lies within 10 % of 144.5 nA and ML} -constraints netlists -body {
+    within [figure tt_27_10n_own_na] [expr {144.5 + [figure tt_27_10n_ml_na]}] 0.10
 } -result 1
 
 # With one dominant pole the loop gain falls through 1 at its DC value
@@ -267,9 +317,9 @@ test loop-hand-margin {the margin lies within 10 degrees of one pole and the low
     expr {abs([figure tt_27_10n_pm_deg] - (90.0 - $lost)) < 10.0}
 } -result 1
 
-# At the top level 1 nA is pushed into IN and ML still gives its least
-# current, so MF carries both back to OUT with OUT below IN by
-# UT ln(1 + I / IF), IF = 4 nA.
+# At the top level 1 nA is pushed into IN and ML gives its least current,
+# so MF carries both back to OUT with OUT below IN by UT ln(1 + I / IF),
+# IF = 4 nA.
 test loop-hand-top {OUT - IN at the top level lies within 25 % of MF's reverse law} -constraints netlists -body {
     set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
     set current [expr {1e-9 + [figure tt_27_top_ml_na] * 1e-9}]
@@ -294,6 +344,78 @@ test loop-hand-tot {the first width lies within 25 % of 15000 e- over IF} -const
     set report [measure::values [loop::read_text [file join $folder report.txt]]]
     lassign [measure::require $report tot1_ns] width
     within [expr {$width * 1e-9}] [expr {15000 * 1.602176634e-19 / 4e-9}] 0.25
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Noise and power-up against hand values
+# ----------------------------------------------------------------------------
+
+# The noise runner at tt, 27 C, run once for the tests below.
+set noise {}
+if {[testConstraint netlists]} {
+    set folder [file join $scratch noise]
+    exec tclsh [file join $root benches loop noise.tcl] $netlists $folder tt 27
+    set noise [measure::values [loop::read_text [file join $folder report.txt]]]
+}
+
+proc noise_figure {name} {
+    lindex [measure::require $::noise $name] 0
+}
+
+# MRI sits at VDS near zero, so its channel noise current is 4kT/R with
+# R = UT/IR, and MF's is 4kT/R with R = UT/IF. Both flow into IN, and above
+# the pole of MRI with MB's gate MF's resistance turns them into noise at
+# OUT alike. MF's integrated noise is kT/Cf, so MRI's is IR/IF times that,
+# with Cf the charge over the channel's own gain.
+proc hand_channel {gain} {
+    set cf [expr {1000 * 1.602176634e-19 / ($gain * 1e-3)}]
+    expr {sqrt(0.26 / 4.0 * 1.380649e-23 * 300.15 / $cf)}
+}
+
+foreach bwlim {0 1} {
+    test loop-hand-noise-channel-bw$bwlim "MRI's channel noise lies within 25 % of IR/IF of kT/Cf, BWLIM $bwlim" -constraints netlists -body {
+        set gain [noise_figure tt_27_bw${bwlim}_loop_gain_mv_per_ke]
+        within [expr {[noise_figure tt_27_bw${bwlim}_mri_channel_uv] * 1e-6}] [hand_channel $gain] 0.25
+    } -result 1
+}
+
+# The share by hand holds MRI's channel noise in quadrature with the
+# channel's noise alone and the gain that the loop costs. The run adds the
+# induced gate noise of MR and MRI and takes off the bandwidth that the
+# loop's capacitance at OUT costs, which the hand value leaves out.
+test loop-hand-noise-share {the noise share lies within 2 points of the hand share, BWLIM 1} -constraints netlists -body {
+    set loop  [noise_figure tt_27_bw1_loop_gain_mv_per_ke]
+    set alone [noise_figure tt_27_bw1_alone_gain_mv_per_ke]
+    set added [expr {[hand_channel $loop] / ([noise_figure tt_27_bw1_alone_noise_uv] * 1e-6)}]
+    set hand  [expr {100.0 * ($alone / $loop * sqrt(1.0 + $added * $added) - 1.0)}]
+    expr {abs([noise_figure tt_27_bw1_noise_share_pct] - $hand) < 2.0}
+} -result 1
+
+test loop-noise-missing {the noise runner fails on a missing netlist folder} -body {
+    catch {exec tclsh [file join $root benches loop noise.tcl] [file join $scratch none] \
+        [file join $scratch noise_none] tt 27} message
+    string match {*cannot read*none*csa.spice*} $message
+} -result 1
+
+# While LEAK_RST is high, MX carries GL down from VDDA onto DRIVE, so GL
+# falls at MX's current over CL, 18 um square at the kit's 1.5 fF/um2.
+test loop-hand-reset {GL falls within 25 % of MX's current over CL} -constraints netlists -body {
+    set folder [file join $scratch power_up]
+    exec tclsh [file join $root benches loop power_up.tcl] $netlists $folder
+    set report [measure::values [loop::read_text [file join $folder report.txt]]]
+    lassign [measure::require $report {reset_mx_na reset_gl_fall_mv_per_us}] current fall
+    within [expr {$fall * 1e3}] [expr {$current * 1e-9 / (18.0 * 18.0 * 1.5e-15)}] 0.25
+} -result 1
+
+test loop-power-up-plain {without the reset OUT stays near the csa's top at 10 ms} -constraints netlists -body {
+    set report [measure::values [loop::read_text [file join $scratch power_up report.txt]]]
+    expr {[lindex [measure::require $report plain_out_end_v] 0] > 1.0}
+} -result 1
+
+test loop-power-up-missing {the power-up runner fails on a missing netlist folder} -body {
+    catch {exec tclsh [file join $root benches loop power_up.tcl] [file join $scratch none] \
+        [file join $scratch power_up_none]} message
+    string match {*cannot read*none*csa.spice*} $message
 } -result 1
 
 cleanupTests

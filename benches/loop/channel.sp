@@ -34,7 +34,8 @@ xbias   vf      vbp     vb_leak vr_leak iref_f  avdd_f  vdda    vss     column_b
 
 xcsa    in      out     vf      vbp     bwlim   vdda    vss     csa
 cdet    in      vss     50f
-xloop   in      out     vb_leak vr_leak vloop   vss     ota     break   leakage_loop
+* LEAK_RST is held low, as in operation.
+xloop   in      out     vb_leak vr_leak vss     vloop   vss     ota     break   leakage_loop
 
 * Tian's probe at the cut, a series voltage source and a shunt current
 * source, each driven alone in one of the two AC runs. iout drives OUT

@@ -22,7 +22,7 @@ set points [expr {$argc > 2 ? [lrange $argv 2 end] : $loop::corners}]
 set levels  {1n 1e-9 0 0 top -1e-9 10n 1e-8}
 set gains   {1n 10n}
 set figures {out_in_mv baseline_v in_v drop_uv ma_gate_pa mr_mohm ml_na supply_na own_na
-             ota_v tail_v mb_cgg_ff ml_cdd_ff loop_cin_ff tau_us}
+             ota_v tail_v ma_cgg_ff mb_cgg_ff mri_cdd_ff ml_cdd_ff loop_cin_ff tau_us ota_gain}
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -113,6 +113,7 @@ set summary [list \
     least_mr        [loop::pick $carried mr_mohm least] mr_mohm \
     most_mr         [loop::pick $carried mr_mohm most] mr_mohm \
     most_own        [loop::pick $carried own_na most] own_na \
+    least_gain      [loop::pick $loops loop_gain least] loop_gain \
     least_margin    [loop::pick $loops pm_deg least] pm_deg \
     most_ugf        [loop::pick $loops ugf_hz most] ugf_hz \
     most_ml_top     [loop::pick [select $rows *_top] ml_na most] ml_na]

@@ -33,7 +33,7 @@ xbias   vf      vbp     vb_leak vr_leak iref_f  avdd_f  vdda    vss     column_b
 * 320.4 nA for 1 ns as in the charge bench.
 xcsal   inl     outl    vf      vbp     bwlim   vdda    vss     csa
 cdetl   inl     vss     50f
-xloop   inl     outl    vb_leak vr_leak vdda    vss     leakage_loop
+xloop   inl     outl    vb_leak vr_leak vss     vdda    vss     leakage_loop
 iinl    inl     vss     pulse(0 320.4n 20n 10p 10p 1n 1)
 
 xcsaa   ina     outa    vf      vbp     bwlim   vdda    vss     csa

@@ -9,17 +9,20 @@ namespace eval ::loop {
     variable corners {tt 27 tt -20 ss 27 ss -20 ff 27 ff -20}
     variable hold    40
 
-    # Targets of the loop, then the plan's aims for OUT - IN and the
-    # unity-gain frequency at ff, 27 C.
+    # Targets of the loop, then the plan's aims for OUT - IN, the loop
+    # gain and the unity-gain frequency at ff, 27 C.
     variable targets {
-        pm_deg          {at_least  60}
-        tau_us          {at_least  50}
-        drop_uv         {at_most   1000}
-        own_na          {at_most   200}
-        tot_change_pct  {at_most   2}
-        shift_mv        {at_most   10}
-        out_in_mv       {at_most   1}
-        ugf_hz          {at_most   1000}
+        pm_deg           {at_least  60}
+        tau_us           {at_least  50}
+        drop_uv          {at_most   1000}
+        own_na           {at_most   200}
+        tot_change_pct   {at_most   2}
+        shift_mv         {at_most   10}
+        noise_share_pct  {at_most   5}
+        recovery_mv      {at_most   5}
+        out_in_mv        {at_most   1}
+        loop_gain        {at_least  65}
+        ugf_hz           {at_most   1000}
     }
 }
 
@@ -42,17 +45,17 @@ proc ::loop::write_text {path text} {
 }
 
 # A copy of the filled cell whose OTA output is cut between the OTA and the
-# gate of MS, with both ends made ports OTA and BREAK after the six of the
-# cell. Every path of the loop runs through that gate, and a probe between
-# the two ports measures the whole loop gain.
+# gate of MS, with both ends made ports OTA and BREAK after the seven of
+# the cell. Every path of the loop runs through that gate, and a probe
+# between the two ports measures the whole loop gain.
 proc ::loop::break_netlist {source target} {
     set lines {}
     set heads 0
     set cuts  0
     foreach line [split [read_text $source] \n] {
         if {[regexp -nocase {^\.subckt\s+leakage_loop\s} $line]} {
-            if {[llength $line] != 8} {
-                error "loop: $source has no six-port leakage_loop line: $line"
+            if {[llength $line] != 9} {
+                error "loop: $source has no seven-port leakage_loop line: $line"
             }
             set line "$line OTA BREAK"
             incr heads
@@ -263,6 +266,69 @@ proc ::loop::margin {rows} {
         }
     }
     error "loop: the loop gain never falls through 1"
+}
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+# Every integrated output noise that "print all" of a noise run's second
+# plot gives, in V rms, keyed by ngspice's name without onoise_total_.
+proc ::loop::noise_entries {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_total_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![measure::figure $value]} {
+            error "loop: the noise of $name is no number: $value"
+        }
+        dict set found $name $value
+    }
+    if {[dict size $found] == 0} {
+        error "loop: the noise run printed no device noise"
+    }
+    return $found
+}
+
+# The noise of each device by instance path. ngspice adds the parts of a
+# device's noise under its own name with a suffix (_idid, _igig, _flicker,
+# _thermal and others), and those are left out.
+proc ::loop::noise_devices {entries} {
+    set devices {}
+    dict for {name value} $entries {
+        set part 0
+        foreach other [dict keys $entries] {
+            if {$other ne $name && [string first ${other}_ $name] == 0} {
+                set part 1
+                break
+            }
+        }
+        if {$part} {
+            continue
+        }
+        regsub {^[a-z]+\.} $name {} path
+        regsub {\.[^.]+$} $path {} path
+        set before [expr {[dict exists $devices $path] ? [dict get $devices $path] : 0.0}]
+        dict set devices $path [expr {sqrt($before * $before + $value * $value)}]
+    }
+    return $devices
+}
+
+# Root sum square of the devices whose path begins with the prefix.
+proc ::loop::noise_of {devices prefix} {
+    set sum 0.0
+    set count 0
+    dict for {path value} $devices {
+        if {[string first $prefix $path] == 0} {
+            set sum [expr {$sum + $value * $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "loop: no device noise under $prefix"
+    }
+    return [expr {sqrt($sum)}]
 }
 
 # ----------------------------------------------------------------------------

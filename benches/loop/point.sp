@@ -8,7 +8,8 @@ ileak   in      vss     dc {leak}
 
 * PSP gives the gate current of a PMOS with the sign of an NMOS, so a
 * positive ige of MA flows out of its gate into OUTF. Its cgg and cdd are
-* intrinsic, so the overlaps and the drain junction are added.
+* intrinsic, so the overlaps and the drain junction are added. The loop
+* meets IN with MRI's drain and ML's drain.
 .control
 op
 let out_in_mv  = 1000 * (v(out) - v(in))
@@ -22,9 +23,11 @@ let supply_na  = 1e9 * i(vsupply)
 let own_na     = supply_na - ml_na
 let ota_v      = v(ota)
 let tail_v     = v(xloop.tail)
+let ma_cgg_ff  = 1e15 * (@n.xloop.xma.nsg13_lv_pmos[cgg] + @n.xloop.xma.nsg13_lv_pmos[cgsol] + @n.xloop.xma.nsg13_lv_pmos[cgdol])
 let mb_cgg_ff  = 1e15 * (@n.xloop.xmb.nsg13_lv_pmos[cgg] + @n.xloop.xmb.nsg13_lv_pmos[cgsol] + @n.xloop.xmb.nsg13_lv_pmos[cgdol])
+let mri_cdd_ff = 1e15 * (@n.xloop.xmri.nsg13_lv_nmos[cdd] + @n.xloop.xmri.nsg13_lv_nmos[cgdol] + @n.xloop.xmri.nsg13_lv_nmos[cjd])
 let ml_cdd_ff  = 1e15 * (@n.xloop.xml.nsg13_lv_pmos[cdd] + @n.xloop.xml.nsg13_lv_pmos[cgdol] + @n.xloop.xml.nsg13_lv_pmos[cjd])
-let loop_cin_ff = mb_cgg_ff + ml_cdd_ff
+let loop_cin_ff = mri_cdd_ff + ml_cdd_ff
 echo "out_in_mv   = $&out_in_mv"
 echo "baseline_v  = $&baseline_v"
 echo "in_v        = $&in_v"
@@ -36,7 +39,9 @@ echo "supply_na   = $&supply_na"
 echo "own_na      = $&own_na"
 echo "ota_v       = $&ota_v"
 echo "tail_v      = $&tail_v"
+echo "ma_cgg_ff   = $&ma_cgg_ff"
 echo "mb_cgg_ff   = $&mb_cgg_ff"
+echo "mri_cdd_ff  = $&mri_cdd_ff"
 echo "ml_cdd_ff   = $&ml_cdd_ff"
 echo "loop_cin_ff = $&loop_cin_ff"
 
@@ -53,7 +58,8 @@ let tau_us = 1e6 / (2 * pi * lowpass_hz)
 echo "tau_us      = $&tau_us"
 
 * Tian's method: the probe's voltage source drives the first of these two
-* runs and its current source the second.
+* runs and its current source the second. The OTA's gain is its output
+* over its two inputs in the first run at 10 mHz.
 alter @iout[acmag]=0
 alter @vprobe[acmag]=1
 ac dec 20 0.01 1e6
@@ -65,6 +71,9 @@ let b = ac2.v(ota)
 let c = ac3.i(vprobe)
 let d = ac3.v(ota)
 let t = -1 / (1 - 1 / (2 * (a * d - b * c) + b + c))
+let ota_gains = abs(ac2.v(ota) / (ac2.v(xloop.outf) - ac2.v(xloop.inf)))
+let ota_gain = ota_gains[0]
+echo "ota_gain    = $&ota_gain"
 let tmag  = abs(t)
 let tphase = 180 / pi * cph(t)
 wrdata loop_gain.dat tmag tphase

@@ -31,7 +31,7 @@ xbias   vf      vbp     vb_leak vr_leak iref_f  avdd_f  vdda    vss     column_b
 
 xcsa    in      out     vf      vbp     bwlim   vdda    vss     csa
 cdet    in      vss     50f
-xloop   in      out     vb_leak vr_leak vdda    vss     leakage_loop
+xloop   in      out     vb_leak vr_leak vss     vdda    vss     leakage_loop
 
 * 15000 e- is 2.4033 fC, drawn out of IN in 1 ns at 10 us and at 60 us.
 ihit    in      vss     pwl(0 0 10u 0 10.00001u 2.4033u 10.00101u 2.4033u 10.00102u 0

@@ -27,7 +27,7 @@ xbias  vf       vbp      vb_leak  vr_leak  iref_f   avdd_f   vdda     vss      c
 * ----------------------------------------------------------------------------
 
 xcsa   in     out    vf       vbp      bwlim    vdda     vss      csa
-xloop  in     out    vb_leak  vr_leak  vdda     vss      leakage_loop
+xloop  in     out    vb_leak  vr_leak  vss      vdda     vss      leakage_loop
 cdet   in     vss    50f
 iin    in     vss    pulse(0 2.4033u 20n 10p 10p 1n 1)
 

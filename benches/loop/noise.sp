@@ -1,0 +1,38 @@
+* noise.sp    Channel with the leakage loop for the noise run
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+
+vdda    vdda    0       {vdd}
+vddf    avdd_f  0       {vdd}
+vss     vss     0       0
+vbw     bwlim   vss     {bwlim*vdd}
+
+* The loop's nodes reach teraohms at -20 C, so gmin is cut from 1e-12 S,
+* which would pass picoamperes through them, to 1e-15 S.
+.options gmin=1e-15
+
+* ----------------------------------------------------------------------------
+* Column bias
+* ----------------------------------------------------------------------------
+
+* reference currents
+ibp     vbp     vss     2.5u
+iif     iref_f  vss     4n
+itail   vb_leak vss     50n
+ir      vdda    vr_leak 0.26n
+
+xbias   vf      vbp     vb_leak vr_leak iref_f  avdd_f  vdda    vss     column_bias
+
+* ----------------------------------------------------------------------------
+* Channel under test
+* ----------------------------------------------------------------------------
+
+xcsa    in      out     vf      vbp     bwlim   vdda    vss     csa
+cdet    in      vss     50f
+xloop   in      out     vb_leak vr_leak vss     vdda    vss     leakage_loop
+
+* 2000 e- at 20 ns, 320.4 nA for 1 ns as in the charge bench. Its AC
+* magnitude only names the noise run's input.
+iin     in      vss     dc 0 ac 1 pulse(0 320.4n 20n 10p 10p 1n 1)
