@@ -35,6 +35,7 @@ XMLD  DRIVE   DRIVE    VDDA    VDDA    {{MLD}}
 * end towards DRIVE.
 XRL   DRIVE@GL  DRIVE@GL  GL@DRIVE  VSS  {{RL}}
 XCL   GL      VDDA      {{CL}}
+XCF   DRIVE   GL        {{CF}}
 XMX   DRIVE   LEAK_RST  GL      VSS     {{MX}}
 
 * leakage current into IN

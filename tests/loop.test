@@ -133,6 +133,23 @@ test loop-margin-edge {a gain starting just above 1 crosses} -body {
     expr {$unity > 1 && $unity < 1.01}
 } -result 1
 
+# |T| falls through 1 at 46.42 Hz with 86.67 degrees, rises through it at
+# 316.2 Hz with 120 and falls again at 2154 Hz with 136.7.
+test loop-margin-notch {the last crossing gives the frequency and the least margin wins} -body {
+    lassign [loop::margin [loop::gain_rows [case loop_gain_notch.dat]]] dc unity margin
+    format "%.4g %.4g %.4g" $dc $unity $margin
+} -result {4 2154 86.67}
+
+# The same crossings with margins of 130, 140 and 116.7 degrees.
+test loop-margin-notch-late {a least margin at the last crossing wins} -body {
+    lassign [loop::margin [loop::gain_rows [case loop_gain_notch_late.dat]]] dc unity margin
+    format "%.4g %.4g %.4g" $dc $unity $margin
+} -result {4 2154 116.7}
+
+test loop-margin-ends-high {a gain that rises through 1 again and ends above it fails} -body {
+    loop::margin [loop::gain_rows [case loop_gain_ends_high.dat]]
+} -returnCodes error -result {loop: the loop gain ends at 2, not under 1}
+
 test loop-margin-low {a gain starting at 1 fails} -body {
     loop::margin [loop::gain_rows [case loop_gain_low.dat]]
 } -returnCodes error -result {loop: the loop gain starts at 1, not above 1}
@@ -197,6 +214,19 @@ test loop-pick-most {the greatest value wins in either order} -body {
 test loop-pick-least {the least value wins in either order} -body {
     list [loop::pick {a {x 1} b {x 2}} x least] [loop::pick {b {x 2} a {x 1}} x least]
 } -result {a a}
+
+test loop-rows-at {the rows of ff, 27 C leave out those of ff, -20 C} -body {
+    dict keys [loop::rows_at {ff_-20_1n {x 1} ff_27_1n {x 2} tt_27_1n {x 3} ff_27_10n {x 4}} ff 27]
+} -result {ff_27_1n ff_27_10n}
+
+test loop-rows-at-ugf {the unity-gain frequency of ff, 27 C is picked there alone} -body {
+    set rows {ff_-20_10n {ugf_hz 8687} ff_27_1n {ugf_hz 672} ff_27_10n {ugf_hz 817}}
+    loop::pick [loop::rows_at $rows ff 27] ugf_hz most
+} -result ff_27_10n
+
+test loop-rows-at-none {a corner without rows fails} -body {
+    loop::rows_at {tt_27_1n {x 1}} ff 27
+} -returnCodes error -result {loop: no row at ff, 27 C}
 
 test loop-pick-negative {a negative figure is compared by value} -body {
     loop::pick {a {x -3} b {x 2}} x least
@@ -289,32 +319,129 @@ test loop-hand-drop {the drop is minus MR times MA's gate current} -constraints 
     within [figure tt_27_1n_drop_uv] [expr {-[figure tt_27_1n_mr_mohm] * [figure tt_27_1n_ma_gate_pa]}] 0.10
 } -result 1
 
-# The tail's 50 nA, MC's 75 nA, MU's 19.5 nA, which MK carries before
-# MLD, and MLD at ML's current.
-test loop-hand-current {the loop's own current lies within 10 % of 144.5 nA and ML} -constraints netlists -body {
-    within [figure tt_27_10n_own_na] [expr {144.5 + [figure tt_27_10n_ml_na]}] 0.10
+# The tail's 50 nA, MC's 75 nA, MU's 12 nA, which MK carries before MLD,
+# and MLD.
+test loop-hand-current {the loop's own current lies within 10 % of 137 nA and MLD} -constraints netlists -body {
+    within [figure tt_27_10n_own_na] [expr {137.0 + [figure tt_27_10n_mld_na]}] 0.10
 } -result 1
 
-# With one dominant pole the loop gain falls through 1 at its DC value
-# times that pole, found where it has fallen by the square root of 2.
-test loop-hand-ugf {the unity-gain frequency lies within 25 % of the DC gain times the pole} -constraints netlists -body {
-    set rows [loop::gain_rows [file join $scratch corners tt_27 10n loop_gain.dat]]
-    lassign [loop::margin $rows] dc unity
-    set pole {}
-    foreach row $rows {
-        if {[lindex $row 1] < $dc / sqrt(2.0)} {
-            set pole [lindex $row 0]
-            break
+# MX and ML's gate draw GL's current through RL, so GL rests under DRIVE
+# and ML carries exp(drop gm/ID) times MLD's current.
+test loop-hand-mirror {ML over MLD lies within 10 % of exp(drop times MLD's gm/ID) at 1 nA} -constraints netlists -body {
+    within [expr {[figure tt_27_1n_ml_na] / [figure tt_27_1n_mld_na]}] \
+        [expr {exp([figure tt_27_1n_gl_drop_mv] * 1e-3 * [figure tt_27_1n_mld_gmid])}] 0.10
+} -result 1
+
+# The hand loop is RL's ladder of n copies with one inner node's
+# capacitance at each inner node, driven at DRIVE and loaded at GL by CL,
+# with CF across the ladder, times the DC gain and the OUT-side low pass.
+# RL's resistance is the one that puts the ladder's pole at the run's
+# -3 dB frequency. CL and CF are 18 and 1.3 um square at the kit's
+# 1.5 fF/um2. Returns the last unity-gain frequency and the least margin.
+proc hand_loop {gain pole tau capacitance copies} {
+    set pi    [expr {acos(-1)}]
+    set lead  [expr {1.3 * 1.3 * 1.5e-15}]
+    set load  [expr {18.0 * 18.0 * 1.5e-15}]
+    set step  [expr {1.0 / ($copies * 2 * $pi * $pole * ($load + $lead))}]
+    set crossings {}
+    set before {}
+    for {set point 0} {$point <= 400} {incr point} {
+        set frequency [expr {10 ** ($point / 100.0)}]
+        set omega [expr {2 * $pi * $frequency}]
+
+        # ladder, solved from DRIVE at 1 V towards GL
+        set diagonal {}
+        set right {}
+        for {set node 1} {$node <= $copies} {incr node} {
+            if {$node < $copies} {
+                lappend diagonal [list [expr {2.0 / $step}] [expr {$omega * $capacitance}]]
+                lappend right [list [expr {$node == 1 ? 1.0 / $step : 0.0}] 0.0]
+            } else {
+                lappend diagonal [list [expr {1.0 / $step}] [expr {$omega * ($load + $lead)}]]
+                lappend right [list [expr {$node == 1 ? 1.0 / $step : 0.0}] [expr {$omega * $lead}]]
+            }
+        }
+        set gl [ladder $diagonal $right [expr {-1.0 / $step}]]
+
+        # loop gain with the low pass
+        lassign $gl re im
+        lassign [divide [list [expr {$gain * $re}] [expr {$gain * $im}]] [list 1.0 [expr {$omega * $tau}]]] re im
+        set size  [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$before ne {}} {
+            lassign $before f0 m0 p0
+            if {($m0 >= 1) != ($size >= 1)} {
+                lappend crossings [list $frequency [expr {180.0 + $p0}]]
+            }
+        }
+        set before [list $frequency $size $phase]
+    }
+    set least [lindex $crossings 0 1]
+    foreach crossing $crossings {
+        set least [expr {min($least, [lindex $crossing 1])}]
+    }
+    list [lindex $crossings end 0] $least
+}
+
+proc divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+}
+
+# Thomas's method on a tridiagonal system with one real off-diagonal,
+# returning the last unknown.
+proc ladder {diagonal right off} {
+    set count [llength $diagonal]
+    set scaled {}
+    set carried {}
+    for {set row 0} {$row < $count} {incr row} {
+        lassign [lindex $diagonal $row] dr di
+        lassign [lindex $right $row] rr ri
+        if {$row > 0} {
+            lassign [lindex $scaled end] sr si
+            lassign [lindex $carried end] cr ci
+            set dr [expr {$dr - $off * $sr}]
+            set di [expr {$di - $off * $si}]
+            set rr [expr {$rr - $off * $cr}]
+            set ri [expr {$ri - $off * $ci}]
+        }
+        lappend scaled [divide [list $off 0.0] [list $dr $di]]
+        lappend carried [divide [list $rr $ri] [list $dr $di]]
+    }
+    lindex $carried end
+}
+
+# The -3 dB frequency of the run's loop gain, on log axes.
+proc run_pole {rows} {
+    lassign [lindex $rows 0] - dc
+    set target [expr {$dc / sqrt(2.0)}]
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        lassign [lindex $rows [expr {$index - 1}]] f0 m0
+        lassign [lindex $rows $index] f1 m1
+        if {$m1 < $target} {
+            set fraction [expr {log($m0 / $target) / log($m0 / $m1)}]
+            return [expr {exp(log($f0) + $fraction * log($f1 / $f0))}]
         }
     }
-    within $unity [expr {$dc * $pole}] 0.25
+    error "the loop gain never falls by the square root of 2"
+}
+
+proc hand_at {level} {
+    set lines  [split [loop::read_text [file join $::netlists leakage_loop.spice]] \n]
+    set copies [llength [lsearch -all -regexp $lines {^XRL_\d+\s}]]
+    set rows   [loop::gain_rows [file join $::scratch corners tt_27 $level loop_gain.dat]]
+    hand_loop [figure tt_27_${level}_loop_gain] [run_pole $rows] [expr {[figure tt_27_${level}_tau_us] * 1e-6}] \
+        [expr {[figure tt_27_${level}_rl_node_ff] * 1e-15}] $copies
+}
+
+test loop-hand-ugf {the unity-gain frequency lies within 15 % of the hand loop's} -constraints netlists -body {
+    within [figure tt_27_10n_ugf_hz] [lindex [hand_at 10n] 0] 0.15
 } -result 1
 
-# The OUT-side low pass is the loop's second pole, and adds atan(f tau).
-test loop-hand-margin {the margin lies within 10 degrees of one pole and the low pass} -constraints netlists -body {
-    set unity [figure tt_27_10n_ugf_hz]
-    set lost  [expr {atan(2 * acos(-1) * $unity * [figure tt_27_10n_tau_us] * 1e-6) * 180 / acos(-1)}]
-    expr {abs([figure tt_27_10n_pm_deg] - (90.0 - $lost)) < 10.0}
+test loop-hand-margin {the margin lies within 10 degrees of the hand loop's} -constraints netlists -body {
+    expr {abs([figure tt_27_10n_pm_deg] - [lindex [hand_at 10n] 1]) < 10.0}
 } -result 1
 
 # At the top level 1 nA is pushed into IN and ML gives its least current,

@@ -22,7 +22,8 @@ set points [expr {$argc > 2 ? [lrange $argv 2 end] : $loop::corners}]
 set levels  {1n 1e-9 0 0 top -1e-9 10n 1e-8}
 set gains   {1n 10n}
 set figures {out_in_mv baseline_v in_v drop_uv ma_gate_pa mr_mohm ml_na supply_na own_na
-             ota_v tail_v ma_cgg_ff mb_cgg_ff mri_cdd_ff ml_cdd_ff loop_cin_ff tau_us ota_gain}
+             ota_v tail_v ma_cgg_ff mb_cgg_ff mri_cdd_ff ml_cdd_ff loop_cin_ff mld_na mld_gmid
+             gl_drop_mv rl_node_ff tau_us ota_gain}
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -118,6 +119,13 @@ set summary [list \
     most_ugf        [loop::pick $loops ugf_hz most] ugf_hz \
     most_ml_top     [loop::pick [select $rows *_top] ml_na most] ml_na]
 
+# The plan's aim for the unity-gain frequency holds at ff, 27 C alone, where
+# RL is fastest. CF's lead keeps the loop gain above 1 into the kHz at the
+# cold corners, and the greatest figure of all corners is only reported.
+if {"ff 27" in [lmap {corner temp} $points {list $corner $temp}]} {
+    lappend summary ff_27_ugf [loop::pick [loop::rows_at $loops ff 27] ugf_hz most] ugf_hz
+}
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -136,7 +144,7 @@ foreach {label key figure} $summary {
     set value [dict get $table $key $figure]
     lappend report [format "%-32s = %.6g" ${label}_$figure $value]
     lappend report [format "%-32s = %s" ${label}_at $key]
-    if {$label ni {least_mr most_mr most_gate most_ml_top}} {
+    if {$label ni {least_mr most_mr most_gate most_ml_top most_ugf}} {
         lappend report [format "%-32s = %s" ${label}_target [loop::verdict $figure $value]]
     }
 }

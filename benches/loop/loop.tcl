@@ -248,24 +248,39 @@ proc ::loop::gain_rows {path} {
     return $rows
 }
 
-# DC gain, unity-gain frequency and phase margin from the first fall of
-# |T| through 1, interpolated on log frequency and log magnitude.
+# DC gain, unity-gain frequency and phase margin, each crossing of |T|
+# through 1 interpolated on log frequency and log magnitude. CF's lead can
+# lift |T| above 1 again after a first fall, so the unity-gain frequency is
+# the last crossing and the margin the least of all crossings.
 proc ::loop::margin {rows} {
     lassign [lindex $rows 0] - dc
     if {$dc <= 1} {
         error "loop: the loop gain starts at [format %.3g $dc], not above 1"
     }
+    set crossings {}
     for {set index 1} {$index < [llength $rows]} {incr index} {
         lassign [lindex $rows [expr {$index - 1}]] f0 m0 p0
         lassign [lindex $rows $index] f1 m1 p1
-        if {$m0 >= 1 && $m1 < 1} {
+        if {($m0 >= 1) != ($m1 >= 1)} {
             set fraction [expr {log($m0) / (log($m0) - log($m1))}]
             set unity [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
             set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
-            return [list $dc $unity [expr {180.0 + $phase}]]
+            lappend crossings [list $unity [expr {180.0 + $phase}]]
         }
     }
-    error "loop: the loop gain never falls through 1"
+    if {[llength $crossings] == 0} {
+        error "loop: the loop gain never falls through 1"
+    }
+    lassign [lindex $rows end] - last
+    if {$last >= 1} {
+        error "loop: the loop gain ends at [format %.3g $last], not under 1"
+    }
+    set unity [lindex $crossings end 0]
+    set least [lindex $crossings 0 1]
+    foreach crossing $crossings {
+        set least [expr {min($least, [lindex $crossing 1])}]
+    }
+    return [list $dc $unity $least]
 }
 
 # ----------------------------------------------------------------------------
@@ -359,6 +374,21 @@ proc ::loop::pick {rows figure mode} {
         error "loop: no row to pick $figure from"
     }
     return $best
+}
+
+# The rows of one corner and temperature from rows keyed
+# CORNER_TEMP_LEVEL.
+proc ::loop::rows_at {rows corner temp} {
+    set found {}
+    dict for {key figures} $rows {
+        if {[string first ${corner}_${temp}_ $key] == 0} {
+            dict set found $key $figures
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "loop: no row at $corner, $temp C"
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,8 @@ ileak   in      vss     dc {leak}
 * PSP gives the gate current of a PMOS with the sign of an NMOS, so a
 * positive ige of MA flows out of its gate into OUTF. Its cgg and cdd are
 * intrinsic, so the overlaps and the drain junction are added. The loop
-* meets IN with MRI's drain and ML's drain.
+* meets IN with MRI's drain and ML's drain. An inner node of RL holds the
+* next copy's gate with its overlaps and one junction of each copy.
 .control
 op
 let out_in_mv  = 1000 * (v(out) - v(in))
@@ -28,6 +29,10 @@ let mb_cgg_ff  = 1e15 * (@n.xloop.xmb.nsg13_lv_pmos[cgg] + @n.xloop.xmb.nsg13_lv
 let mri_cdd_ff = 1e15 * (@n.xloop.xmri.nsg13_lv_nmos[cdd] + @n.xloop.xmri.nsg13_lv_nmos[cgdol] + @n.xloop.xmri.nsg13_lv_nmos[cjd])
 let ml_cdd_ff  = 1e15 * (@n.xloop.xml.nsg13_lv_pmos[cdd] + @n.xloop.xml.nsg13_lv_pmos[cgdol] + @n.xloop.xml.nsg13_lv_pmos[cjd])
 let loop_cin_ff = mri_cdd_ff + ml_cdd_ff
+let mld_na     = 1e9 * @n.xloop.xmld.nsg13_lv_pmos[ids]
+let mld_gmid   = @n.xloop.xmld.nsg13_lv_pmos[gm] / @n.xloop.xmld.nsg13_lv_pmos[ids]
+let gl_drop_mv = 1000 * (v(xloop.drive) - v(xloop.gl))
+let rl_node_ff = 1e15 * (@n.xloop.xrl_1.nsg13_lv_nmos[cgg] + @n.xloop.xrl_1.nsg13_lv_nmos[cgsol] + @n.xloop.xrl_1.nsg13_lv_nmos[cgdol] + @n.xloop.xrl_1.nsg13_lv_nmos[cjd] + @n.xloop.xrl_1.nsg13_lv_nmos[cjs])
 echo "out_in_mv   = $&out_in_mv"
 echo "baseline_v  = $&baseline_v"
 echo "in_v        = $&in_v"
@@ -44,6 +49,10 @@ echo "mb_cgg_ff   = $&mb_cgg_ff"
 echo "mri_cdd_ff  = $&mri_cdd_ff"
 echo "ml_cdd_ff   = $&ml_cdd_ff"
 echo "loop_cin_ff = $&loop_cin_ff"
+echo "mld_na      = $&mld_na"
+echo "mld_gmid    = $&mld_gmid"
+echo "gl_drop_mv  = $&gl_drop_mv"
+echo "rl_node_ff  = $&rl_node_ff"
 
 * ----------------------------------------------------------------------------
 * Low pass and loop gain
