@@ -442,8 +442,8 @@ each datasheet names.
      - MB's gate on INF, fed from IN through MRI, a copy of MR on VR_LEAK.
      - ``make loop``, its noise run with and without the loop at tt and ff,
        27 C, both BWLIM settings (leakage loop datasheet). The loop's share
-       of the ENC is at most 1.33 % against 5 %, and the gain it costs
-       about 2 %. Open: the noise bench on the pixel.
+       of the ENC is at most 0.92 % against 5 %, and the gain it costs at
+       most 1.96 %. Open: the noise bench on the pixel.
    * - R15
      - high
      - The noise bench to 1 GHz on one pixel counts the long devices'
@@ -465,8 +465,14 @@ each datasheet names.
      - A DC loop gain of at least 65, OUT - IN within 1 mV from 0 to 10 nA,
        margin and the two-hit run as before.
      - ``make loop`` at six corners and the two-hit run at ff, 27 C and ss,
-       -20 C (leakage loop datasheet, sections 4 and 5, and the attempts of
-       section 10). Open: the leak bench on the pixel.
+       -20 C (leakage loop datasheet, sections 4 and 5, and the 28 attempts
+       of section 10). MG and MGD clamp the OTA's gain at 5.5 to 6.7, four
+       RL devices with a lead capacitor across them set the dominant pole,
+       and the DC loop gain is 75.6 to 387, OUT - IN -0.93 to +0.38 mV,
+       820 Hz at ff, 27 C with at least 67.9 degrees, the second hit within
+       0.18 %. plan:target:loop_out_in stays open, since copies of the loop
+       gave 58.8 to 75.6 at ss, -20 C and 10 nA. Open: the leak bench on
+       the pixel.
    * - R17
      - medium
      - At power-up with 10 nA, GL falls only through RL's leakage, and OUT
@@ -474,7 +480,7 @@ each datasheet names.
      - A reset device joining DRIVE and GL while the new pin LEAK_RST is
        high.
      - MX on LEAK_RST. The power-up run of ``make loop`` at ss, -20 C and
-       10 nA, with LEAK_RST high for 1 ms, brings OUT within 1.41 mV of its
+       10 nA, with LEAK_RST high for 1 ms, brings OUT within 2.67 mV of its
        settled baseline by 10 ms, against 5 mV. Without MX, OUT stands at
        1.09 V at 10 ms (leakage loop datasheet).
    * - R18
@@ -485,4 +491,5 @@ each datasheet names.
        near 2 um2 with M2 widened for A0, MF's area doubled.
      - ``make tot-spread`` with the split by part (ToT spread datasheet,
        fourth attempt): 10.79 % whole, the input device 7.90 % and the
-       column 1.80 %. plan:target:tot_spread stays open with that figure.
+       column 1.80 %, run with the loop of commit bce82c2.
+       plan:target:tot_spread stays open with that figure.

@@ -44,9 +44,15 @@ while ML turns off only within about 0.1 V of VDDA. The subtraction stage
 therefore stands in for the plan's direct drive of ML by the OTA.
 
 The cell is netlisted and not drawn, so every figure below is from its
-schematic, with the csa and the column bias of this revision at transistor
-level, and every run named below was made on the uncommitted tree on
-e3ee8be of branch issue17-loop.
+schematic, with the csa and the column bias at transistor level. Every run
+named below was made on the uncommitted tree on e3ee8be of branch
+issue17-loop, which became commit ab29172. That tree holds the 16-copy
+column bias of this revision but the csa of commit bce82c2, before its
+input device grew to 2 um2, so the baseline in these runs lies about 35 mV
+lower than on the merged cells. ``make loop`` was not run again on the
+merged tree. ``tests/loop.test`` runs its corner runner at tt, 27 C and
+its two-hit runner at ff, 27 C on the merged netlists in every CI run and
+holds them to the hand values of section 11.
 
 2 Ports
 =======

@@ -123,7 +123,11 @@ signoff/pending keeps plan:target:tot_spread with the figure of this run.
 ==========
 
 The report lists the md5 sums of the netlists it ran (csa 2a7aa8fc,
-column_bias 1475b545, leakage_loop 4417639e). The commands below made the
+column_bias 1475b545, leakage_loop 4417639e). The leakage loop of that run
+is the one of commit bce82c2, with MB's gate on IN and the gain-limit
+diode MG. The loop revised after the design review, R14 and R16, came in
+later, and the spread was not run again on it, so its OTA part may differ
+from the 1.97 % of section 1. The commands below made the
 figures of section 1, in this order: the nominal run with the six parts
 on 3 cores into build/study/tot_spread/report.txt, the whole and the
 discharge part with other seeds (N is 2 and 3, PART all or discharge),

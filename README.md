@@ -12,12 +12,12 @@ The channel holds the blocks below.
 | --- | --- |
 | CSA | NMOS self-cascode gain stage with a PMOS current-source load, feedback capacitor Cf and discharge transistor MF |
 | Bandwidth limit | C_BW, switched onto the CSA output by a CMOS switch on pin BWLIM |
-| Leakage loop | Low-power OTA with a gain-limiting diode, steering a PMOS ML into the CSA input through a subtraction stage and a long-NMOS low pass |
+| Leakage loop | Low-power OTA comparing OUT and IN, each behind a long-NMOS low pass, with stacked gain clamps, steering a PMOS ML into the CSA input through a subtraction stage and a long-NMOS low pass, with a reset switch on pin LEAK_RST |
 | Pre-comparator | PMOS-input differential pair, CSA output against VTH, with diode-connected NMOS loads |
 | Trim DAC | 5-bit binary-weighted NMOS current cells steered into the pre-comparator loads, zero at code 15 |
 | Comparator | NMOS differential pair with a PMOS mirror load |
 | Output inverter | CMOS inverter on its own supply VDDD |
-| Column bias | Periphery cell giving VF through a replica of the CSA core, and the bias voltages of the other blocks |
+| Column bias | Periphery cell giving VF through a replica of the CSA core drawn as 16 copies, with VBP_CSA and VF decoupled, and the bias voltages of the other blocks |
 
 ## 3 Design flow
 
@@ -106,10 +106,11 @@ The other targets build one stage each.
 | `make behavioural-loop` | The behavioural CSA deck with the leakage OTA's pair at ss, -20 C and tt, 27 C, in build/behavioural_loop/ |
 | `make alternatives` | The csa's M1 and M2 alternatives weighed on the schematic at ss, -20 C, in build/study/alternatives/ |
 | `make tot-spread` | ToT spread at 15000 e- over 40 mismatch samples, whole and by part, in build/study/tot_spread/ |
-| `make loop` | The leakage loop at six corners, the two-hit transient and the gain it costs, in build/loop/ |
+| `make loop` | The leakage loop at six corners, the two-hit transient, the gain it costs, its noise share and the power-up run, in build/loop/ |
 | `make budget` | Times the charge bench and a 1 us ToT run on the extracted CSA, in build/budget/ |
 | `make crossings` | Runs the drawn cells' shortest benches at the corner crossings and writes doc/crossings.rst |
 | `make bwlim-step` | Measures the step on the CSA output when BWLIM switches, on the extracted CSA, in build/study/bwlim_step/ |
+| `make noise` | ENC of the extracted CSA with the column bias at six corners, its split by device and the column's share, in build/noise/run/ |
 | `make views` | Regenerates the committed layout pictures in views/ |
 | `make bench-sizer` | Times the ngspice runs and the imports of every table on two cores and 1000 requests, and writes the figures into doc/sizer.rst |
 | `make clean` | Removes build/ |
@@ -126,17 +127,17 @@ The last line of `signoff run signoff/pixel.toml` gives the verdict. Only a last
 
 ## 8 Status
 
-The CSA is the only drawn cell. The column bias and the leakage loop are sized by requests and netlisted from their templates, and are not drawn. The table below gives the sign-off figures of `signoff run signoff/pixel.toml` on commit 9b7a68d, which ended SIGNOFF OPEN.
+The CSA is the only drawn cell. The column bias and the leakage loop are sized by requests and netlisted from their templates, and are not drawn. The table below gives the sign-off figures of `signoff run -j 3 signoff/pixel.toml` on the tree that became commit a14e0d0 (doc/csa.rst section 3), which ended SIGNOFF OPEN.
 
 | Item | Result |
 | --- | --- |
 | DRC, LVS, R/C extraction (Magic) of csa | Clean, 11 devices and 7 ports match |
-| csa area | 397.78 um2 |
-| charge_gain on the extracted csa, 3 corners, 2 temperatures, both BWLIM | 20.89 to 23.97 mV/ke-, at least 15 required |
-| csa_headroom, the project's row at 15000 e- | 137.3 to 286.1 mV, at least 100 required |
-| charge_gain_mismatch, the project's row, 40 fixed-seed samples at 12 points | 18.10 to 25.60 mV/ke-, at least 15 required |
-| Drawn Cf doubled fault | Survives at all 12 points, 15.68 to 18.06 mV/ke-, listed in signoff/pending |
-| Effective Cf doubled fault | Caught at 12 of 12 points, 12.72 to 14.85 mV/ke- |
+| csa area | 443.16 um2 |
+| charge_gain on the extracted csa, 3 corners, 2 temperatures, both BWLIM | 17.89 to 20.94 mV/ke-, at least 15 required |
+| csa_headroom, the project's row at 15000 e- | 145.6 to 265.5 mV, at least 100 required |
+| charge_gain_mismatch, the project's row, 40 fixed-seed samples at 12 points | 17.17 to 21.88 mV/ke-, at least 15 required |
+| Drawn Cf doubled fault | Caught at 5 of 12 points, 13.92 to 16.28 mV/ke- |
+| Effective Cf doubled fault | Caught at 12 of 12 points, 11.54 to 13.63 mV/ke- |
 | Sizer reads PMOS tables for NMOS fault | Caught by `make check-invariant` |
 | `make check-invariant` in `.ci/run` on commit becfbd5, the devices of csa, column_bias and leakage_loop and 9 trials at 6 corners and temperatures | 246 points, no miss, worst error 8.3 % (gm of trial NARROW_P at ff, -20 C) |
 
@@ -144,11 +145,15 @@ The design aids below give the figures of the issue's targets that signoff does 
 
 | Target | Result | Document |
 | --- | --- | --- |
-| csa headroom at the corner crossings | At least 109 mV | doc/crossings.rst |
-| ToT spread at 15000 e-, 40 samples at tt, 27 C, loop in | 22.1 % rms against at most 10 %, pending | doc/tot_spread.rst |
-| Leakage loop, 0 to 10 nA at six corners | Carried, margin at least 69.1 degrees, OUT - IN up to 4.7 mV against 1 mV, pending | doc/leakage_loop.rst |
-| Two hits 50 us apart at 10 nA, ff, 27 C | Second ToT 0.08 % under the first | doc/leakage_loop.rst |
-| Gain lost to the loop | 6.7 to 8.0 % | doc/leakage_loop.rst |
+| csa headroom at the corner crossings | At least 123.6 mV | doc/crossings.rst |
+| ToT spread at 15000 e-, 40 samples at tt, 27 C, loop in | 10.79 % rms against at most 10 %, input device 7.90 %, pending | doc/tot_spread.rst |
+| ENC of the extracted csa alone, six corners, both BWLIM | 99.4 to 128.7 e- at OUT, 73.1 to 86.3 e- behind a 30 ns pole, column 0.2 % of the noise power | doc/noise.rst |
+| Noise poles of VBP_CSA and VF in the column bias | 12.7 to 46.4 kHz and 48.5 to 68.1 kHz | doc/column_bias.rst |
+| Leakage loop, 0 to 10 nA at six corners | DC loop gain 75.6 to 387, OUT - IN -0.93 to +0.38 mV, 820 Hz at ff, 27 C, margin at least 67.9 degrees, pending for the gain's margin at ss, -20 C | doc/leakage_loop.rst |
+| Two hits 50 us apart at 10 nA, ff, 27 C and ss, -20 C | Second ToT 0.15 % and 0.18 % under the first | doc/leakage_loop.rst |
+| Loop's share of the ENC at tt and ff, 27 C, both BWLIM | At most 0.92 % against 5 % | doc/leakage_loop.rst |
+| Power-up at ss, -20 C with 10 nA, LEAK_RST high for 1 ms | OUT 2.67 mV from its baseline at 10 ms against 5 mV, 640 mV without the reset | doc/leakage_loop.rst |
+| Gain lost to the loop | At most 1.96 % | doc/leakage_loop.rst |
 
 Every other row, cell, fault and part stands in signoff/pending with its reason. The documents are below.
 
@@ -157,8 +162,9 @@ Every other row, cell, fault and part stands in signoff/pending with its reason.
 | doc/sizer.rst | gm/ID tables, requests, interpolation, invariant check, benchmark, curves, lookup and a worked new cell |
 | doc/curves/ | gm/ID curves of both devices at tt, 27 C, generated by `make curves` with sizer/curves.tcl |
 | doc/csa.rst | CSA datasheet, headroom, alternatives weighed, BWLIM step, faults, behavioural proof and hand calculation |
-| doc/column_bias.rst | Column bias datasheet, replica and bias voltages at six corners |
-| doc/leakage_loop.rst | Leakage loop datasheet, corner, two-hit and gain-loss runs |
+| doc/column_bias.rst | Column bias datasheet, replica, bias voltages and decoupling at six corners |
+| doc/noise.rst | Noise design aid of the extracted csa with the column bias, from the runs of `make noise` |
+| doc/leakage_loop.rst | Leakage loop datasheet, corner, two-hit, gain-loss, noise and power-up runs, and the attempts at its DC gain |
 | doc/behavioural_loop.rst | Behavioural CSA deck with the leakage OTA's pair |
 | doc/tot_spread.rst | ToT spread over mismatch and its split by part |
 | doc/crossings.rst | CSA at the corner crossings, generated by `make crossings` |
