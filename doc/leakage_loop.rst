@@ -66,7 +66,10 @@ IN        in/out     csa input, sensed through MRI and fed by ML
 OUT       input      csa output, sensed through MR and CLP
 VB_LEAK   input      Gate of MT, MC and MU, from MTB in the column bias
 VR_LEAK   input      Gate of MR and MRI, from MRD in the column bias
-LEAK_RST  input      Joins DRIVE and GL while high, held low in operation
+LEAK_RST  input      Joins DRIVE and GL while high. High for at least 1 ms
+                     at every power-up, once the supplies and reference
+                     currents are up, and again after every rise of the
+                     detector leakage. Low in operation.
 VDDA      supply     Analog supply, 1.2 V
 VSS       supply     Ground
 ========  =========  ====================================================
@@ -398,8 +401,11 @@ runs the channel at ss, -20 C with 10 nA of leakage. The settled baseline
 is OUT at the operating point found from the settled state, as in the
 corner runner. Each power-up run starts with GL held at VDDA, as CL holds
 no charge then, releases it at once and runs 10 ms, once with LEAK_RST
-high for the first 1 ms and once with LEAK_RST low throughout. The figures
-of that run are below.
+high for the first 1 ms and once with LEAK_RST low throughout. The run
+has one pixel on the column bias. IR alone charges VR_LEAK, so on a
+longer VR_LEAK line LEAK_RST must stay high until VR_LEAK has settled,
+and a 1 ms reset on the line of a long column fails. The figures of that
+run are below.
 
 =================================  ==========  ==========
 Figure                             Reset       No reset
@@ -428,6 +434,12 @@ it from 200 ms, as the inner nodes settle. The same deck on the design of
 e3ee8be, with one inner node, stays within 1.5 mV. Without the reset GL
 can fall only through RL's leakage at zero VGS, so ML stays off and OUT
 stays at the csa's top with the comparator fired.
+
+The same holds for a rise of the detector leakage after the reset. The
+loop takes up a falling leakage, but a rising one only through RL's
+off-state leakage, so a step of the leakage from 0 to 10 nA without a new
+LEAK_RST pulse leaves OUT at the csa's top and the channel failing,
+longest at the cold corners.
 
 Switched off, MX still draws a gate current from GL into LEAK_RST,
 0.40 pA at ff, 27 C and 5 to 7 fA at ss, -20 C, from the operating-point

@@ -12,7 +12,7 @@ The channel holds the blocks below.
 | --- | --- |
 | CSA | NMOS self-cascode gain stage with a PMOS current-source load, feedback capacitor Cf and discharge transistor MF |
 | Bandwidth limit | C_BW, switched onto the CSA output by a CMOS switch on pin BWLIM |
-| Leakage loop | Low-power OTA comparing OUT and IN, each behind a long-NMOS low pass, with stacked gain clamps, steering a PMOS ML into the CSA input through a subtraction stage and a long-NMOS low pass, with a reset switch on pin LEAK_RST |
+| Leakage loop | Low-power OTA comparing OUT and IN, each behind a long-NMOS low pass, with stacked gain clamps, steering a PMOS ML into the CSA input through a subtraction stage and a long-NMOS low pass, with a reset switch on pin LEAK_RST, pulsed at every power-up and again after the detector leakage rises |
 | Pre-comparator | PMOS-input differential pair, CSA output against VTH, with diode-connected NMOS loads |
 | Trim DAC | 5-bit binary-weighted NMOS current cells steered into the pre-comparator loads, zero at code 15 |
 | Comparator | NMOS differential pair with a PMOS mirror load |
@@ -152,7 +152,7 @@ The design aids below give the figures of the issue's targets that signoff does 
 | Leakage loop, 0 to 10 nA at six corners | DC loop gain 75.6 to 387, OUT - IN -0.93 to +0.38 mV, 820 Hz at ff, 27 C, margin at least 67.9 degrees, pending for the gain's margin at ss, -20 C | doc/leakage_loop.rst |
 | Two hits 50 us apart at 10 nA, ff, 27 C and ss, -20 C | Second ToT 0.15 % and 0.18 % under the first | doc/leakage_loop.rst |
 | Loop's share of the ENC at tt and ff, 27 C, both BWLIM | At most 0.92 % against 5 % | doc/leakage_loop.rst |
-| Power-up at ss, -20 C with 10 nA, LEAK_RST high for 1 ms | OUT 2.67 mV from its baseline at 10 ms against 5 mV, 640 mV without the reset | doc/leakage_loop.rst |
+| Power-up at ss, -20 C with 10 nA, one pixel on the column bias, LEAK_RST high for 1 ms | OUT 2.67 mV from its baseline at 10 ms against 5 mV, 640 mV without the reset | doc/leakage_loop.rst |
 | Gain lost to the loop | At most 1.96 % | doc/leakage_loop.rst |
 
 Every other row, cell, fault and part stands in signoff/pending with its reason. The documents are below.
